@@ -1,0 +1,57 @@
+search logic smoke test in ngspice with the kit buffers
+
+.param vdd=1.8
+.param trip_code=9
+.param trip_delay=60n
+.param period=50n
+.param rst_time=230n
+.param rearm_time=380n
+.param rearm_after=3.6u
+.param event_time=5u
+.param clock_cycles=90
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/continuous/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/bench/tw_search_logic.inc
+.temp 27
+
+vdd vdd 0 1.8
+vss vss 0 0
+
+* bench drivers
+vclk clk_source 0 pulse(0 1.8 10n 1n 1n {period / 2 - 1n} {period} {clock_cycles})
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 {rst_time} 0 {rst_time + 1n} 1.8)
+rrst rst_source rst_n 50
+vrearm rearm_source 0 pwl(0 0 {rearm_time} 0 {rearm_time + 1n} 1.8 {rearm_time + 101n} 1.8 {rearm_time + 102n} 0
++ {rearm_after} 0 {rearm_after + 1n} 1.8 {rearm_after + 101n} 1.8 {rearm_after + 102n} 0)
+rrearm rearm_source rearm 50
+vevent event 0 pwl(0 0 {event_time} 0 {event_time + 1n} 1.8)
+
+xlogic vdd vss clk rst_n rearm flag_n det_rst t0 t1 t2 t3 done event_n tw_search_logic
+cload_det_rst det_rst 0 20f
+cload_t0 t0 0 20f
+cload_t1 t1 0 20f
+cload_t2 t2 0 20f
+cload_t3 t3 0 20f
+
+* detector stand-in
+* Once released at a code of trip_code or above, the cell fails its hold
+* window trip_delay later; the flag stays low until the next reset pulse.
+bcode code 0 v=(v(t0) > 0.9 ? 1 : 0) + (v(t1) > 0.9 ? 2 : 0) + (v(t2) > 0.9 ? 4 : 0) + (v(t3) > 0.9 ? 8 : 0)
+bage 0 age i=v(det_rst) > 0.9 ? -v(age) / 1k : ((time > 0 && v(code) > trip_code - 0.5 && v(age) < 2) ? 1p / trip_delay : 0)
+cage age 0 1p
+rage age 0 1g
+bflag flag_source 0 v=(v(age) > 1 || v(event) > 0.9) ? 0 : 1.8
+rflag flag_source flag_n 1k
+cflag flag_n 0 1p
+
+.save clk rst_n rearm flag_n det_rst t0 t1 t2 t3 done event_n
+.control
+set num_threads=1
+tran 0.2n 5.5u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata search_smoke.txt v(clk) v(rst_n) v(rearm) v(flag_n) v(det_rst) v(t0) v(t1) v(t2) v(t3) v(done) v(event_n)
+.endc
+.end

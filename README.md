@@ -1,0 +1,82 @@
+# godwit-tripwire
+
+godwit-tripwire is a self-calibrating supply-transient detector for SKY130 (nfet_01v8 and
+pfet_01v8, 1.62 to 1.98 V, -40 to 125 C). It sits on the rail it watches and latches fast
+ringing on VDD or VSS, such as the upsets that a system-level ESD zap couples onto a board, into
+a sticky active-low flag. A start-up search in SystemVerilog trims the dual-latch cell to just
+short of tripping by itself and then backs off two codes; the processor reads the flag and
+re-arms the detector.
+
+This release is a first cut at transistor level. It does not yet meet its main function: the
+catch rows are unmet at the typical corner (see Results and doc/attempts).
+
+## Block diagram
+
+```
+ bench: clk rst_n rearm              VDD (watched) --+--------------+--------------+
+          |    |    |                                |              |              |
+        +-+----+----+--+ det_rst -[buf]- RST -> +----+-------+ A, D +-+-----------+ B +-+----------+
+        |  tw_search   |                        |  tw_reset  +----->|   tw_core   +-->| tw_schmitt +-> FLAG_N
+        |  (SV, RTL)   | code[3:0] -[buf]- T[3:0] ---------------->| dual latch  |   +------------+   |
+        |              | <-- flag (2-FF sync, masked by done) ----+-------------+------------------+
+        +--------------+ done, code, event_n    VSS (watched) ----+-------------+
+```
+
+## Blocks
+
+| block | file | ports | function |
+|---|---|---|---|
+| tw_core | spice/tw_core.spice | VDD VSS A B C D T0 T1 T2 T3 | dual latch of four n and four p stacks, 4-bit binary legs on MN1, MN4, MP1 and MP4 with series switches on the node side |
+| tw_reset | spice/tw_reset.spice | VDD VSS RST A D | diode-connected MP5 (RST to A) and MN5 (RSTB to D), inverter RST to RSTB |
+| tw_schmitt | spice/tw_schmitt.spice | VDD VSS IN OUT | inverting Schmitt trigger on B, drives FLAG_N |
+| tripwire | spice/tripwire.spice | VDD VSS RST T0 T1 T2 T3 FLAG_N | analog top, wires only |
+| tw_search | rtl/tw_search.sv | clk rst_n rearm flag_n, det_rst code[3:0] done event_n | start-up search and rearm |
+
+## Interface of the search
+
+| signal | direction | meaning |
+|---|---|---|
+| clk | in | bench clock, 20 MHz; it may stop once done is high |
+| rst_n | in | active-low reset; a rising edge starts the search. Recovery after a detected event must pulse rst_n, which clears every register and repeats the search |
+| rearm | in | pulses det_rst once with the kept code; ignored during the search |
+| flag_n | in | raw detector flag (FLAG_N through a kit buffer), synchronised by two flip-flops |
+| det_rst | out | reset pulse to the cell, one clock cycle |
+| code[3:0] | out | trim code; 0 is the bare cell, 15 the most sensitive |
+| done | out | high once the final code has been applied and released |
+| event_n | out | the processor's flag: flag_n while done is high, held high during the search |
+
+The search steps the code from 0 to 15, each step a one-cycle reset and a two-cycle hold window.
+The flag of step k is sampled at the edge that starts step k+1, so a failure aborts step k+1.
+The first code whose flag fell, less two and clamped at zero, is kept; if none fell, code 0 is
+kept. The worst case takes 54 cycles after rst_n rises.
+
+## Results
+
+Judged by `signoff run signoff/tripwire.toml` on the schematic (every block as transistors, the
+search logic in Icarus through ngspice's d_cosim). The table is the run's spec/table.md; see
+"Run record" below for the run that made it.
+
+RESULTS_TABLE
+
+Rows not met and parts not built stand in signoff/pending with their reasons; CI prints that
+list after every run.
+
+## Tools
+
+The project needs ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog, Python 3 with
+pytest and NumPy, GNU make, and `signoff`, the project's tested sign-off command. `signoff run`
+ends with one verdict line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failure is on the pending list.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make sim` | runs the whole circuit at the typical corner (ring, quiet and rearm benches) and prints their figures |
+| `make test` | what CI runs: the pytest cases, then `signoff run signoff/tripwire.toml` whole, then the pending list |
+
+## Documents
+
+- doc/design_review.rst: the review findings of the architecture and what covers each.
+- doc/design_notes.md: design failures met, with cause and fix, and the headroom probe.
+- doc/attempts/: the recorded attempts on rows that are still unmet.
