@@ -7,8 +7,9 @@ rearm: power-up ramp, search, a 1.5 V trip, rearm and a 10 us hold
 .param big={1.5/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
 .csparam tb={tb} tstop={tstop}
 
-* power-up over 10 us, then the trip burst
-vsup sup_src ring1 pwl(0 0 10u {vdd})
+* power-up over 10 us, then the trip burst; the ramp starts at 50 mV because
+* ngspice finds no operating point with every node at 0 V at ss, -40 C
+vsup sup_src ring1 pwl(0 50m 10u {vdd})
 vring ring1 0 dc 0 sin(0 {big} {f} {tb} {th} 0)
 vgnd gnd_src 0 dc 0 sin(0 {big/4} {f} {tb+10n} {th} 0)
 
