@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -88,7 +89,11 @@ def simulate(folder, trip_code, trip_delay):
     deck, count = re.subn(r"^\.param trip_delay=.*$", f".param trip_delay={trip_delay}", deck, flags=re.M)
     assert count == 1
     (folder / "search_smoke.sp").write_text(deck)
-    (folder / "tw_search_logic.inc").write_text(LOGIC.read_text().replace("$ROOT", str(ROOT)))
+    # ngspice lowercases the co-simulation path, so the build is copied beside the deck
+    logic = LOGIC.read_text().replace("$ROOT/build/logic/tw_search.vvp", "./tw_search.vvp")
+    assert "$ROOT" not in logic
+    (folder / "tw_search_logic.inc").write_text(logic)
+    shutil.copy(ROOT / "build" / "logic" / "tw_search.vvp", folder / "tw_search.vvp")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     result = subprocess.run(["ngspice", "-b", "search_smoke.sp"], cwd=folder, capture_output=True, text=True)
