@@ -94,9 +94,37 @@ comes 100 ns after the latest release that the search can have (2.95 us), and th
 100 ns after a rearm whose release latency (191 ns from the rearm edge) was measured in the
 rearm bench. The bench prints the age of both bursts.
 
+## Standby through MP4 at minimum length
+
+With MP3/MP4 and the MP4 units at 0.15 um, the quiet bench at tt drew 330 nA after 1 ms (v(A)
+1.31 V, so MP4 and its legs sat only 0.5 V below their source). Fix: the MP3/MP4 stack and its
+units at 0.35 um, whose |Vtp| is about 0.15 V higher. signoff sim quiet --corner tt then gave
+3.4 nA, and 2.4 to 7.5 nA over the 10 mismatch samples.
+
+## Headroom probe on the first cut
+
+Core-alone deck with the committed tw_core and tw_reset, the cell started with A at 0 V, B and
+C at half the supply and D at VDD, 10 us, codes 0 and 15. Without a reset the detected state
+held everywhere:
+
+| corner | code | A (V) | B (V) | C (V) | D (V) |
+|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 0 | 0.017 | 1.07 | 0.84 | 1.62 |
+| ss, 1.62 V, -40 C | 15 | 0.0005 | 1.03 | 0.71 | 1.62 |
+| sf, 1.62 V, 125 C | 0 | 0.005 | 1.21 | 0.56 | 1.62 |
+| sf, 1.62 V, 125 C | 15 | 0.0001 | 1.31 | 0.45 | 1.62 |
+| fs, 1.98 V, -40 C | 0 | 0.007 | 1.29 | 0.80 | 1.97 |
+| fs, 1.98 V, -40 C | 15 | 0.00006 | 1.33 | 0.65 | 1.98 |
+
+With one ideal 50 ns reset pulse from the same start, the cell was armed afterwards at code 0
+at tt (A 1.30 V, D 0.43 V, 8 nA), sf and fs, and at code 15 at fs, but stayed tripped at code 15
+at tt, sf and ss, and at ss code 0 it was left half-way (A 0.11 V, D 0.62 V). MP5 at 5 um does
+not overcome MN4 and its legs there. This stands in the pending list; the rearm bench does not
+show it, since the cell never trips there.
+
 ## Standing figures of the first cut (tt, schematic)
 
 signoff sim ring --corner tt: no delay printed at 1.0 V or 1.5 V of either polarity (peak at
 the pin 0.99 V and 1.49 V), code 0. signoff sim quiet --corner tt: no trip at 250 mV or on the
-ramp, settle 53 cycles, standby 330 nA (v(A) 1.31 V, v(D) 0.39 V after 1 ms), code 0.
+ramp, settle 53 cycles, standby 3.4 nA (v(A) 1.31 V, v(D) 0.39 V after 1 ms), code 0.
 signoff sim rearm --corner tt: high_ns 0, no drop, power-up fraction 0.999.
