@@ -40,7 +40,8 @@ today. Where no test or run covers a row yet, the row says so.
      - Standby is set by the armed node levels: MN1 and MP4 sit near threshold.
      - high
      - Budget by node levels; standby judged aged.
-     - quiet prints idd_na beside a_v and d_v. The first cut misses the row (pending).
+     - quiet prints idd_na beside a_v and d_v; met at tt on the schematic. The 1 ms run at tt
+       outside CI is the same quiet bench.
    * - R5
      - The model's closed-form envelope is not the model's own response to a damped sine.
      - high
