@@ -52,11 +52,36 @@ kept. The worst case takes 54 cycles after rst_n rises.
 
 ## Results
 
-Judged by `signoff run signoff/tripwire.toml` on the schematic (every block as transistors, the
-search logic in Icarus through ngspice's d_cosim). The table is the run's spec/table.md; see
-"Run record" below for the run that made it.
+The table is spec/table.md of `make test` run by .ci/run on a clean clone (signoff 1.6c), on
+the schematic: every block as transistors, the search logic in Icarus through ngspice's d_cosim.
+No layout exists yet, so no row is judged on an extracted netlist. "Not measured" means that no
+run printed the figure: no catch delay because the cell did not trip, and the rearm rows
+because ngspice stopped at ss_cold.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Calibrated, typical: 1.0 V peak ringing of either polarity caught, flag low within 20 ns of the first peak | at most 20 |  | ns |  |  |  | not measured |
+| Calibrated, extracted core, every corner: 1.5 V peak ringing of either polarity caught, flag low within 30 ns of the first peak | at most 30 |  | ns |  |  |  | not measured |
+| No trip on 250 mV peak ringing, both polarities, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| No trip on a 10 us supply ramp across 1.62 to 1.98 V, both directions, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| No trip on 250 mV peak ringing in 10 fixed-seed mismatch samples, each with its own search | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| No trip on the 10 us supply ramp in 10 fixed-seed mismatch samples, each with its own search | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| The start-up search settles within 64 clock cycles, every corner | at most 64 | 53.04 | cycles | ss_cold | 53.038 | 53.04 | met on the schematic |
+| The start-up search settles within 64 clock cycles in 10 fixed-seed mismatch samples | at most 64 | 53.039 | cycles | tt sample 3 | 53.039 | 53.039 | met on the schematic |
+| After reset release the flag is high within 50 ns | at most 50 |  | ns |  |  |  | not measured |
+| After re-arming, the flag holds high through the hold run | at most 0 |  |  |  |  |  | not measured |
+| A power-up ramp comes up re-armed: flag over VDD after the search | at least 0.9 |  |  |  |  |  | not measured |
+| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 3.4034 | nA | tt | 3.4034 | 3.4034 | met on the schematic |
+| Stretch: standby current at 125 C, fast corner | at most 2000 | 767.12 | nA | ff_hot | 767.12 | 767.12 | met on the schematic (stretch) |
+| Model against transistors at typical, with the code the search found: minimum detected amplitude at 20, 60 and 200 MHz, worst error | at most 15 |  | % |  |  |  | not measured |
+| Search logic: failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Search logic: unknown outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Search logic through the kit's stock OpenROAD flow: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
+| Search logic: worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Search logic: worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Schmitt trigger rising threshold below B's tripped level at every corner | at most 0.65 | 0.77 | V | fs_cold | 0.5247 | 0.77 | missed on the schematic |
+| Schmitt trigger falling threshold above the noise on an armed B | at least 0.15 | 0.3413 | V | ss_cold | 0.3413 | 0.47455 | met on the schematic |
+| No trip while idle after the ramp, rearmed at the corner supply | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 Rows not met and parts not built stand in signoff/pending with their reasons; CI prints that
 list after every run.
