@@ -11,7 +11,7 @@ xmn4 A B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1 D C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ outer, 2x mp2
 xmp2 VSS B D VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inner follower, minimum width
 xmp3 C D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inner, minimum width
-xmp4 VSS A C VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ outer, 2x mp3; off by 0.2 v more than at 0.15 um, for standby
+xmp4 VSS A C VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ outer, 2x mp3; |vtp| about 0.15 v above 0.15 um, for standby
 
 * bit inverters for the p switches
 xinvp0 T0B T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -24,8 +24,8 @@ xinvp3 T3B T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xinvn3 T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * legs: binary units beside mn1, mn4, mp1, mp4, each switched in series on the node side.
-* n units of 0.42/1 (mn1) and 0.42/0.5 (mn4) put the self-trip code near 9 at tt and keep
-* the gate load on b and d small, so one reset cycle clears a tripped cell; p units minimum
+* n units of 0.42/1 (mn1) and 0.42/0.5 (mn4) match the strength of 1.7/4 and 1.7/2 units at
+* a sixteenth of the gate load on b and d, so one reset cycle clears the cell at tt code 0; p units minimum
 * width, at the length of their own stack.
 * leg 0: 1 unit on each outer device
 xsn1_0 S1_0 T0 B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "search_smoke.sp"
 LOGIC = ROOT / "bench" / "tw_search_logic.inc"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+VVP = ROOT / "build" / "logic" / "tw_search.vvp"
 
 PERIOD = 50e-9
 THRESHOLD = 0.9
@@ -77,7 +78,7 @@ def expected_cycles(trip_code):
 @pytest.fixture(scope="session")
 def logic_build():
     subprocess.run(["make", "-C", str(ROOT), "logic"], check=True, capture_output=True)
-    return ROOT / "build" / "logic" / "tw_search.vvp"
+    return VVP
 
 
 def simulate(folder, trip_code, trip_delay):
@@ -93,7 +94,7 @@ def simulate(folder, trip_code, trip_delay):
     logic = LOGIC.read_text().replace("$ROOT/build/logic/tw_search.vvp", "./tw_search.vvp")
     assert "$ROOT" not in logic
     (folder / "tw_search_logic.inc").write_text(logic)
-    shutil.copy(ROOT / "build" / "logic" / "tw_search.vvp", folder / "tw_search.vvp")
+    shutil.copy(VVP, folder / "tw_search.vvp")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     result = subprocess.run(["ngspice", "-b", "search_smoke.sp"], cwd=folder, capture_output=True, text=True)
