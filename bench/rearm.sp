@@ -1,40 +1,78 @@
-rearm: power-up ramp, search, a 1.5 V trip, rearm and a 10 us hold
+rearm: power-up, search, a trip, 10 ms tripped, rearm and a hold with the kept code
 .include $ROOT/spice/tripwire.spice
 .include $ROOT/bench/tw_search_logic.inc
 
-.param f=60e6 th=1e7 tb=16u tr=18.01u tstop=28.5u
+* schedule on the 100 kHz clock; the search has ended by 661 us
+* The rearm rises between two edges and the kept code returns 70 us later.
+.param f=60e6 th=1e7 tb=700u rr=10.705m
 .param tp={atan(2*3.141592653589793*f/th)/(2*3.141592653589793*f)}
-.param big={1.5/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
-.csparam tb={tb} tstop={tstop}
+.param trip={1.5/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
+.param tstop={rr+70u+200u}
+.csparam tb={tb} rr={rr} tstop={tstop}
 
-* power-up over 10 us, then the trip burst; the ramp starts at 50 mV because
-* ngspice finds no operating point with every node at 0 V at ss, -40 C
-vsup sup_src ring1 pwl(0 50m 10u {vdd})
-vring ring1 0 dc 0 sin(0 {big} {f} {tb} {th} 0)
-vgnd gnd_src 0 dc 0 sin(0 {big/4} {f} {tb+10n} {th} 0)
+* power-up over 10 us from 50 mV (ngspice finds no operating point at 0 V at ss, -40 C),
+* then a 1.5 V burst of negative polarity, which trips the cell at every corner
+vsup sup_src ring pwl(0 50m 10u {vdd})
+vring ring 0 dc 0 sin(0 {-trip} {f} {tb} {th} 0)
+vgnd gnd_src 0 dc 0 sin(0 {-trip/4} {f} {tb+10n} {th} 0)
 
-* search after power-up, rearm 10 ns after a clock edge
-vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 24n 50n 600)
-vrst rstn_src 0 pwl(0 0 12u 0 12.001u {vdd})
-vrearm rearm_src 0 pwl(0 0 {tr} 0 {tr+1n} {vdd} {tr+100n} {vdd} {tr+101n} 0)
+* clock for the search, stopped through the tripped time, back for the rearm
+vclk1 clk_src clk_mid pulse(0 {vdd} 10u 1n 1n 4.999u 10u 66)
+vclk2 clk_mid 0 pulse(0 {vdd} {rr-15u} 1n 1n 4.999u 10u 12)
+vrst rstn_src 0 pwl(0 0 21u 0 21.001u {vdd})
+vrearm rearm_src 0 pwl(0 0 {rr} 0 {rr+1n} {vdd} {rr+10u} {vdd} {rr+10.001u} 0)
+
+* fine steps through the burst and the release
+vfine1 fine1 0 pulse(0 1 {tb-5n} 0.25n 0.25n 0 0.5n 1000)
+vfine2 fine2 0 pulse(0 1 {rr+65u-5n} 0.25n 0.25n 0 0.5n 1000)
+rfine1 fine1 0 1meg
+rfine2 fine2 0 1meg
 
 .include $ROOT/bench/harness.inc
 
-.save v(vdd_pin) v(vss_pin) v(flag_n) v(det_rst) v(done) v(sup_src)
+.save v(vdd_pin) v(vss_pin) v(flag_n) v(det_rst) v(done) v(t0) v(t1) v(t2) v(t3) v(sup_src)
 
 .control
-tran 0.1n 28.5u 0 5n
-let half = v(sup_src)[length(v(sup_src)) - 1] / 2
-meas tran release when v(det_rst)=$&half fall=LAST
-let before = tb - 100e-9
-let fraction = (v(flag_n) - v(vss_pin)) / (v(vdd_pin) - v(vss_pin) + 1e-3)
+tran 1n $&tstop 0 100n
+meas tran vdd_final find v(sup_src) at=20u
+let half = vdd_final / 2
+meas tran t_done when v(done)=$&half rise=1
+if t_done gt 661e-6
+  echo "error: the search ended after the trip burst"
+  quit 1
+end
+let before = tb - 1e-6
+let fraction = (v(flag_n) - v(vss_pin)) / (v(vdd_pin) - v(vss_pin))
 meas tran powerup_frac find fraction at=$&before
+
+* a rearm without a trip before it proves nothing
+let tripped_at = rr - 1e-6
+meas tran tripped_frac find fraction at=$&tripped_at
+if tripped_frac gt 0.5
+  echo "error: the cell did not trip on the burst, so there is nothing to rearm"
+  quit 1
+end
+meas tran release when v(det_rst)=$&half fall=1 from=$&rr to=$&tstop
 compose win_start values $&release
 let win_stop = tstop
 let win_event = tstop
 .endc
 .include $ROOT/bench/flag.inc
 .control
+let code_at = t_done + 1e-6
+.endc
+.include $ROOT/bench/code.inc
+.control
+let kept = code
+let code_at = tstop - 1e-6
+.endc
+.include $ROOT/bench/code.inc
+.control
+if code ne kept
+  echo "error: code $&code after the rearm, not the kept $&kept"
+  quit 1
+end
+echo "code = $&kept"
 let high_ns = win_lastlow * 1e9
 echo "high_ns = $&high_ns"
 echo "drops = $&win_falls"

@@ -2,59 +2,73 @@ ring: aged cell, one damped burst on vdd and vss
 .include $ROOT/spice/tripwire.spice
 .include $ROOT/bench/tw_search_logic.inc
 
+* the search ends by 0.66 ms; the burst comes at least 1 ms later, clock stopped
 .param amp=1.0 pol=1
-.param f=60e6 th=1e7 tb=1.004m tstop=1.006m
+.param f=60e6 th=1e7 tb=1.7m tstop={tb+400n}
 .param tp={atan(2*3.141592653589793*f/th)/(2*3.141592653589793*f)}
 .param source_amp={amp/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
 .csparam tb={tb} tp={tp} pol={pol} tstop={tstop}
 
-* watched supplies: the burst starts 1 ms after the search, vss a quarter of it 10 ns later
-vsup sup_src 0 dc {vdd} sin({vdd} {pol*source_amp} {f} {tb} {th} 0)
+* watched supplies: power-up over 10 us, then vss gets a quarter of the burst 10 ns later
+* The ramp starts at 50 mV because ngspice finds no operating point with every node at 0 V at ss, -40 C.
+vsup sup_src ring pwl(0 50m 10u {vdd})
+vring ring 0 dc 0 sin(0 {pol*source_amp} {f} {tb} {th} 0)
 vgnd gnd_src 0 dc 0 sin(0 {pol*source_amp/4} {f} {tb+10n} {th} 0)
 
-* search clock, 70 cycles then stopped
-vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 24n 50n 70)
-vrst rstn_src 0 pwl(0 0 200n 0 201n {vdd})
+* search clock, 100 kHz, stopped after 70 cycles
+vclk clk_src 0 pulse(0 {vdd} 10u 1n 1n 4.999u 10u 70)
+vrst rstn_src 0 pwl(0 0 21u 0 21.001u {vdd})
 vrearm rearm_src 0 0
+
+* fine steps through the burst
+* Each edge of this source is a breakpoint, so the step stays at 0.25 ns there.
+vfine fine 0 pulse(0 1 {tb-5n} 0.25n 0.25n 0 0.5n 800)
+rfine fine 0 1meg
 
 .include $ROOT/bench/harness.inc
 
-.save v(vdd_pin) v(vss_pin) v(flag_n) v(det_rst) v(t0) v(t1) v(t2) v(t3) v(done) v(event_n) v(xdut.a) v(xdut.d) v(sup_src)
+.save v(vdd_pin) v(vss_pin) v(flag_n) v(det_rst) v(t0) v(t1) v(t2) v(t3) v(done) v(xdut.a) v(xdut.d) v(sup_src)
 
 .control
-tran 0.1n 1.006m 0 10n
-let half = v(sup_src)[0] / 2
+tran 1n $&tstop 0 100n
+meas tran vdd_final find v(sup_src) at=20u
+let half = vdd_final / 2
+meas tran t_done when v(done)=$&half rise=1
 meas tran t_release when v(det_rst)=$&half fall=LAST
+let age_us = (tb - t_done) * 1e6
+echo "age_us = $&age_us"
 compose win_start values $&t_release
 let win_stop = tstop
 let win_event = tb
 .endc
 .include $ROOT/bench/flag.inc
 .control
-let pin = v(vdd_pin) - v(vss_pin)
+let code_at = tb
+.endc
+.include $ROOT/bench/code.inc
+.control
+echo "code = $&code"
 meas tran vdd_before find v(vdd_pin) at=$&tb
 let rise = pol * (v(vdd_pin) - vdd_before)
 let first_half = tb + 1 / (2 * 60e6)
 meas tran peak_v max rise from=$&tb to=$&first_half
-let bit = (v(t0) - v(vss_pin)) gt half
-let code = bit[length(bit) - 1]
-let bit = (v(t1) - v(vss_pin)) gt half
-let code = code + 2 * bit[length(bit) - 1]
-let bit = (v(t2) - v(vss_pin)) gt half
-let code = code + 4 * bit[length(bit) - 1]
-let bit = (v(t3) - v(vss_pin)) gt half
-let code = code + 8 * bit[length(bit) - 1]
-echo "code = $&code"
 let node_a = v(xdut.a) - v(vss_pin)
 let node_d = v(xdut.d) - v(vss_pin)
 meas tran a_v find node_a at=$&tb
 meas tran d_v find node_d at=$&tb
 echo "trips = $&win_falls"
-if win_clean > 0
-  if win_lastfall > 0
+* a cell found low before its burst fails the row, never reads as a miss
+let armed_before = win_clean
+echo "armed_before = $&armed_before"
+if armed_before gt 0
+  if win_lastfall gt 0
     let delay_ns = (win_lastfall - tb - tp) * 1e9
     echo "delay_ns = $&delay_ns"
+  else
+    echo "no trip: the flag is high at the end of the run"
   end
+else
+  echo "not armed before the burst: no delay is judged"
 end
 .endc
 .end

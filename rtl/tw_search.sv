@@ -9,7 +9,7 @@ module tw_search (
   output logic       event_n
 );
 
-  typedef enum logic [1:0] {START, STEP, SETTLE, ARMED} state_t;
+  typedef enum logic [2:0] {START, CLEAR, GAP, STEP, KEPT} state_t;
 
   logic [1:0] reset_sync;
   logic [1:0] flag_sync;
@@ -18,10 +18,16 @@ module tw_search (
   logic       held;
   logic       rearm_rise;
   state_t     state;
+  logic       last;
+  logic [1:0] count;
   logic [1:0] phase;
   logic [4:0] step;
   logic [4:0] next_step;
   logic [4:0] backoff;
+  logic       det_q;
+  logic [3:0] target;
+  logic [3:0] code_q;
+  logic       done_q;
 
   // reset synchroniser
   always_ff @(posedge clk or negedge rst_n)
@@ -44,46 +50,65 @@ module tw_search (
   assign rearm_rise = rearm_sync[1] && !rearm_sync[2];
 
   assign next_step = step + 5'd1;
-  assign backoff   = step - 5'd3;
+  assign backoff   = (step > 5'd3) ? step - 5'd3 : 5'd0;
 
-  // search
-  // The flag of step k is sampled by flag_sync[0] at the edge that starts
-  // step k + 1 and is judged in phase 1 of step k + 1. Step 16 only waits
-  // for the verdict on code 15 and never pulses det_rst.
+  // sequence
+  // A clearing reset (CLEAR) holds det_rst for four cycles; last tells
+  // whether the kept code or the step loop follows it. A step pulses
+  // det_rst in phase 0 and is sampled by flag_sync[0] at the edge that
+  // starts the next step, so step k is judged in phase 1 of step k + 1,
+  // which a failure aborts. Step 16 only waits for the verdict on code 15.
+  // target changes only on edges that raise det_rst or while it is high.
   always_ff @(posedge clk or negedge ready)
     if (!ready) begin
-      state   <= START;
-      phase   <= 2'd0;
-      step    <= 5'd0;
-      det_rst <= 1'b0;
-      code    <= 4'd0;
-      done    <= 1'b0;
+      state  <= START;
+      last   <= 1'b0;
+      count  <= 2'd0;
+      phase  <= 2'd0;
+      step   <= 5'd0;
+      det_q  <= 1'b0;
+      target <= 4'd0;
     end else begin
       case (state)
         START: begin
-          state   <= STEP;
-          phase   <= 2'd0;
-          step    <= 5'd0;
-          det_rst <= 1'b1;
-          code    <= 4'd0;
+          state <= CLEAR;
+          last  <= 1'b0;
+          count <= 2'd0;
+          det_q <= 1'b1;
+        end
+
+        CLEAR: begin
+          if (count == 2'd3) begin
+            if (last) state <= KEPT;
+            else      state <= GAP;
+            det_q <= 1'b0;
+          end else begin
+            count <= count + 2'd1;
+          end
+        end
+
+        GAP: begin
+          state  <= STEP;
+          phase  <= 2'd0;
+          step   <= 5'd0;
+          det_q  <= 1'b1;
+          target <= 4'd0;
         end
 
         STEP: begin
           case (phase)
             2'd0: begin
-              det_rst <= 1'b0;
-              phase   <= 2'd1;
+              det_q <= 1'b0;
+              phase <= 2'd1;
             end
 
             2'd1: begin
-              if (step != 5'd0 && !held) begin
-                state   <= SETTLE;
-                det_rst <= 1'b1;
-                code    <= (step > 5'd3) ? backoff[3:0] : 4'd0;
-              end else if (step == 5'd16) begin
-                state   <= SETTLE;
-                det_rst <= 1'b1;
-                code    <= 4'd0;
+              if ((step != 5'd0 && !held) || step == 5'd16) begin
+                state  <= CLEAR;
+                last   <= 1'b1;
+                count  <= 2'd0;
+                det_q  <= 1'b1;
+                target <= held ? 4'd0 : backoff[3:0];
               end else begin
                 phase <= 2'd2;
               end
@@ -93,25 +118,45 @@ module tw_search (
               phase <= 2'd0;
               step  <= next_step;
               if (step != 5'd15) begin
-                det_rst <= 1'b1;
-                code    <= next_step[3:0];
+                det_q  <= 1'b1;
+                target <= next_step[3:0];
               end
             end
           endcase
         end
 
-        SETTLE: begin
-          state   <= ARMED;
-          det_rst <= 1'b0;
-          done    <= 1'b1;
+        KEPT: begin
+          if (rearm_rise) begin
+            state <= CLEAR;
+            last  <= 1'b1;
+            count <= 2'd0;
+            det_q <= 1'b1;
+          end
         end
 
-        ARMED: begin
-          if (det_rst)         det_rst <= 1'b0;
-          else if (rearm_rise) det_rst <= 1'b1;
-        end
+        default: state <= START;
       endcase
     end
+
+  // falling-edge code and done
+  // The code reaches the lines half a cycle after each release; done
+  // rises with the kept code and stays high through rearms.
+  always_ff @(negedge clk or negedge ready)
+    if (!ready) begin
+      code_q <= 4'd0;
+      done_q <= 1'b0;
+    end else begin
+      code_q <= det_q ? 4'd0 : target;
+      if (state == KEPT) done_q <= 1'b1;
+    end
+
+  // outputs
+  // det_rst masks the code from the rising edge that raises it until
+  // code_q clears at the next falling edge; each bit only falls there and
+  // only rises on a falling edge with det_rst low, so no line glitches.
+  assign det_rst = det_q;
+  assign code    = det_q ? 4'd0 : code_q;
+  assign done    = done_q;
 
   // processor flag
   // Kept combinational from the raw flag so that it works with the clock

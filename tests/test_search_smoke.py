@@ -13,11 +13,21 @@ LOGIC = ROOT / "bench" / "tw_search_logic.inc"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 VVP = ROOT / "build" / "logic" / "tw_search.vvp"
 
-PERIOD = 50e-9
+PERIOD = 10e-6
 THRESHOLD = 0.9
 NEVER = 16
 SETTLE_LIMIT = 64
+CLEARING = 4
 SIGNALS = ["clk", "rst_n", "rearm", "flag_n", "det_rst", "t0", "t1", "t2", "t3", "done", "event_n"]
+
+# The code lines and det_rst switch on the same clock edge through kit
+# buffers, tens of ps apart. Clock edges reach the logic a few ns late
+# where ngspice steps over the end of the ramp (50 ns maximum step).
+SKEW = 0.5e-9
+JITTER = 20e-9
+STEP_LIMIT = 60e-9
+# the flag to event_n path: input bridge, 1 ns co-simulation delay, buffer
+THROUGH = 5e-9
 
 # the shim reports these on stderr without failing the run
 COSIM_FAULTS = ["mismatched", "in the past", "impossible", "unable to open", "error"]
@@ -58,21 +68,32 @@ class Waves:
         window = (self.time >= start) & (self.time <= stop)
         return self.signals[name][window].min()
 
+    def maximum(self, name, start, stop):
+        window = (self.time >= start) & (self.time <= stop)
+        return self.signals[name][window].max()
 
-def expected_code(trip_code):
-    if trip_code >= NEVER:
+
+def seconds(text):
+    scale = {"n": 1e-9, "u": 1e-6, "m": 1e-3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def expected_code(first_fail):
+    if first_fail >= NEVER:
         return 0
-    return max(trip_code - 2, 0)
+    return max(first_fail - 2, 0)
 
 
-def expected_steps(trip_code):
-    # a failure at code k is judged during step k + 1, which it aborts
-    return min(trip_code + 2, NEVER)
+def expected_steps(first_fail):
+    # a failure at code k is judged in step k + 1, which it aborts
+    return min(first_fail + 2, NEVER)
 
 
-def expected_cycles(trip_code):
-    # 2 for the reset synchroniser, 3 a step, the verdict 2 edges late, 1 for the final pulse
-    return 3 * min(trip_code, 15) + 9
+def expected_cycles(first_fail):
+    # 2 synchroniser edges, a 4-cycle clearing reset and a gap, 3 a step,
+    # the verdict 2 edges into the next step, then the 4-cycle final reset;
+    # done rises on the falling edge after rising edge 17 + 3 min(k, 15)
+    return 17 + 3 * min(first_fail, 15)
 
 
 @pytest.fixture(scope="session")
@@ -109,62 +130,102 @@ def simulate(folder, trip_code, trip_delay):
 
 
 CASES = [
-    pytest.param(9, "60n", id="trip9"),
-    pytest.param(0, "60n", id="trip0"),
-    pytest.param(1, "60n", id="trip1"),
-    pytest.param(2, "60n", id="trip2"),
-    pytest.param(15, "60n", id="trip15"),
-    pytest.param(NEVER, "60n", id="never"),
-    pytest.param(9, "95n", id="trip9_late"),
+    pytest.param(9, "2u", 9, id="trip9"),
+    pytest.param(0, "2u", 0, id="trip0"),
+    pytest.param(1, "2u", 1, id="trip1"),
+    pytest.param(2, "2u", 2, id="trip2"),
+    pytest.param(15, "2u", 15, id="trip15"),
+    pytest.param(NEVER, "2u", NEVER, id="never"),
+    # code applied 15 us before the sampling edge: a trip 100 ns before it
+    # is caught, one 100 ns after it meets the next step's reset
+    pytest.param(9, "14.9u", 9, id="trip9_late"),
+    pytest.param(9, "15.1u", NEVER, id="trip9_after"),
 ]
 
 
-@pytest.mark.parametrize("trip_code, trip_delay", CASES)
-def test_search(tmp_path, logic_build, trip_code, trip_delay):
+@pytest.mark.parametrize("trip_code, trip_delay, first_fail", CASES)
+def test_search(tmp_path, logic_build, trip_code, trip_delay, first_fail):
     assert logic_build.is_file()
     waves = simulate(tmp_path, trip_code, trip_delay)
-    final = expected_code(trip_code)
+    final = expected_code(first_fail)
+    steps = expected_steps(first_fail)
 
     # reset release and completion
     (reset_rise,) = waves.crossings("rst_n", True)
     done_rises = waves.crossings("done", True)
     assert len(done_rises) == 1
     done_rise = done_rises[0]
-    clock_rises = waves.crossings("clk", True)
-    cycles = np.count_nonzero((clock_rises > reset_rise) & (clock_rises < done_rise))
-    assert cycles == expected_cycles(trip_code) <= SETTLE_LIMIT
     assert len(waves.crossings("done", False)) == 0
+    clock_rises = waves.crossings("clk", True)
+    clock_falls = waves.crossings("clk", False)
+    cycles = np.count_nonzero((clock_rises > reset_rise) & (clock_rises < done_rise))
+    assert cycles == expected_cycles(first_fail) < SETTLE_LIMIT
 
-    # one reset pulse per step, then the final one
-    pulse_rises = waves.crossings("det_rst", True)
-    pulse_falls = waves.crossings("det_rst", False)
-    assert len(pulse_rises) == len(pulse_falls)
-    assert np.allclose(pulse_falls - pulse_rises, PERIOD, atol=2e-9)
-    search = pulse_rises[pulse_rises < done_rise]
-    codes = [waves.code(rise + PERIOD / 2) for rise in search]
-    steps = expected_steps(trip_code)
-    assert codes == list(range(steps)) + [final]
-    assert abs(pulse_falls[len(search) - 1] - done_rise) < 2e-9
+    # pulses: the clearing one, one a step, the final one, the later rearm
+    rises = waves.crossings("det_rst", True)
+    falls = waves.crossings("det_rst", False)
+    assert len(rises) == len(falls) == steps + 3
+    assert np.all(falls > rises)
+    lengths = [CLEARING] + [1] * steps + [CLEARING, CLEARING]
+    assert np.allclose(falls - rises, np.array(lengths) * PERIOD, atol=JITTER)
+    for edge in np.concatenate([rises, falls]):
+        assert np.min(np.abs(clock_rises - edge)) < JITTER
+    codes = [0] + list(range(steps)) + [final, final]
+    applied = falls + PERIOD / 2
+    assert [waves.code(when + 1e-6) for when in applied] == codes
+    assert abs(applied[-2] - done_rise) < JITTER
 
-    # result and masked flag
-    assert waves.code(done_rise + 10e-9) == final
+    # code lines at 0 through each pulse and half a cycle after it; they
+    # fall only with a det_rst rise and rise only on the falling edge that
+    # applies the code
+    for rise, when in zip(rises, applied):
+        for bit in range(4):
+            assert waves.maximum(f"t{bit}", rise + SKEW, when - JITTER) < THRESHOLD
+    for bit in range(4):
+        for edge in waves.crossings(f"t{bit}", False):
+            assert np.min(np.abs(rises - edge)) < SKEW
+        for edge in waves.crossings(f"t{bit}", True):
+            assert np.min(np.abs(applied - edge)) < JITTER
+            assert np.min(np.abs(clock_falls - edge)) < JITTER
+
+    # the first failing step tripped trip_delay after its code, before its sampling edge
+    flag_falls = waves.crossings("flag_n", False)
+    if first_fail < NEVER:
+        # code 0 is on the lines from the release
+        start = falls[1] if first_fail == 0 else applied[1 + first_fail]
+        stop = rises[2 + first_fail]
+        trips = flag_falls[(flag_falls > start) & (flag_falls < stop)]
+        assert len(trips) == 1
+        assert abs(trips[0] - start - seconds(trip_delay)) < STEP_LIMIT
+    else:
+        # no trip up to the sampling edge of code 15, 2 cycles before the final pulse
+        sampled = rises[-2] - 2 * PERIOD
+        assert not np.any((flag_falls > falls[0]) & (flag_falls < sampled))
+
+    # event_n held high through the search, from the logic's first output
     assert waves.minimum("event_n", 10e-9, done_rise) > THRESHOLD
 
-    # the rearm during the search is ignored, the later one pulses with the kept code
+    # the rearm during the search is ignored, the later one pulses 4 cycles with the kept code
     rearm_rises = waves.crossings("rearm", True)
-    assert len(rearm_rises) == 2 and reset_rise < rearm_rises[0] < done_rise
-    later = pulse_rises[pulse_rises > done_rise]
-    assert len(later) == 1 and rearm_rises[1] < later[0] < rearm_rises[1] + 4 * PERIOD
-    assert waves.code(later[0] + PERIOD / 2) == final
+    assert len(rearm_rises) == 2
+    assert reset_rise < rearm_rises[0] < done_rise - 4 * PERIOD
+    assert done_rise < rearm_rises[1]
+    assert rearm_rises[1] < rises[-1] < rearm_rises[1] + 4 * PERIOD
     assert waves.code(waves.time[-1]) == final
 
     # after done the flag passes straight through, clock stopped or not
-    flag_falls = waves.crossings("flag_n", False)
-    event_falls = waves.crossings("event_n", False)
-    flag_falls = flag_falls[flag_falls > done_rise]
-    assert len(event_falls) == len(flag_falls) > 0
-    assert np.all((event_falls > flag_falls) & (event_falls < flag_falls + 2e-9))
+    after = done_rise + THROUGH
+    assert waves.level("event_n", after) == waves.level("flag_n", after)
+    for rising in (False, True):
+        flag_edges = waves.crossings("flag_n", rising)
+        flag_edges = flag_edges[flag_edges > done_rise]
+        event_edges = waves.crossings("event_n", rising)
+        event_edges = event_edges[event_edges > after]
+        assert len(event_edges) == len(flag_edges)
+        assert np.all((event_edges > flag_edges) & (event_edges < flag_edges + THROUGH))
     assert not waves.level("event_n", waves.time[-1])
-    if trip_code > final:
-        assert len(flag_falls) == 1
-        assert clock_rises[-1] < flag_falls[0] - 10 * PERIOD
+    later = flag_falls > done_rise
+    if first_fail > final:
+        # the kept code holds, so the bench's event is the only fall
+        assert np.count_nonzero(later) == 1
+        assert max(clock_rises[-1], clock_falls[-1]) < flag_falls[-1] - PERIOD / 2
