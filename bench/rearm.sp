@@ -33,7 +33,7 @@ rfine2 fine2 0 1meg
 .save v(vdd_pin) v(vss_pin) v(flag_n) v(det_rst) v(done) v(t0) v(t1) v(t2) v(t3) v(sup_src)
 
 .control
-tran 1n $&tstop 0 100n
+tran 1n $&tstop 0 500n
 meas tran vdd_final find v(sup_src) at=20u
 let half = vdd_final / 2
 meas tran t_done when v(done)=$&half rise=1

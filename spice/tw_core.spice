@@ -1,18 +1,26 @@
 .subckt tw_core VDD VSS A B C D T0 T1 T2 T3
 
 * n stacks: half the published widths, outer 2x inner
+* Wide devices are split into the halves the layout draws around the inner device, so the
+* schematic uses the model bins of the drawn fingers.
 * The narrow cell arms about 20 times faster at ss_cold, which lets mn4 stay at 1 um.
-xmn1 VDD D B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip side: short, pulls b up as d rises with vdd
+xmn1a VDD D B VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ trip side: short, pulls b up as d rises with vdd
+xmn1b VDD D B VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmn2 B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long: weak hold on b, large gate keeps a with vss
 xmn3 VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long follower: a falls behind vdd on a step
-xmn4 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: weak enough against mp5 to arm at ss_cold
+xmn4a A B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 um: weak enough against mp5 to arm at ss_cold
+xmn4b A B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * p stacks: twice the published widths, p twelve times n
 * Wider p devices carry d and c with vdd, which the cold corners need to catch 1.5 V.
-xmp1 D C VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ long: mn5 pulls d under it in reset, low leakage at ff_hot; its wide drain still carries d with vdd
-xmp2 VSS B D VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short: keeps the settled d low against mp1
-xmp3 C D VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long: its large gate couples d to vdd, little leakage
-xmp4 VSS A C VDD sky130_fd_pr__pfet_01v8 w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.2 um: lowest |vtp| that still holds at ff_hot
+xmp1a D C VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long: mn5 pulls d under it in reset, low leakage at ff_hot; its wide drain still carries d with vdd
+xmp1b D C VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp2a VSS B D VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short: keeps the settled d low against mp1
+xmp2b VSS B D VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp3a C D VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long: its large gate couples d to vdd, little leakage
+xmp3b C D VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp4a VSS A C VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.2 um: lowest |vtp| that still holds at ff_hot
+xmp4b VSS A C VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * bit inverters for the mp1 leg switches
 xinvp0 T0B T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -96,7 +104,8 @@ xun4_3_7 A B N4_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 
 * leg 3: 8 units on each outer device
 xsn4_3 N4_3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xsp1_3 P1_3 T3B VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xsp1_3a P1_3 T3B VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xsp1_3b P1_3 T3B VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xup1_3_0 D C P1_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup1_3_1 D C P1_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup1_3_2 D C P1_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

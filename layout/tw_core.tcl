@@ -1,0 +1,360 @@
+# sizes in um as in spice/tw_core.spice: type w l
+array set dev {
+    mn1 {n 1 0.15}     mn2 {n 0.5 4}     mn3 {n 0.5 4}     mn4 {n 1 1}
+    mp1 {p 12 2}       mp2 {p 6 0.2}     mp3 {p 6 4}       mp4 {p 12 0.2}
+    un1 {n 0.42 0.15}  un4 {n 0.42 1}    up1 {p 0.42 0.22} up4 {p 0.42 0.2}
+    invn {n 0.42 0.15} invp {p 0.84 0.15}
+}
+# leg switches: type l, then w of legs 0 to 3
+array set sw {
+    sn1 {n 0.5 0.42 0.84 1.68 3.36}
+    sn4 {n 0.5 0.42 0.84 1.68 3.36}
+    sp1 {p 0.5 0.84 1.68 3.36 6.72}
+    sp4 {n 0.5 0.42 0.84 1.68 3.36}
+}
+# Wider devices are drawn as fingers of at most wmax. The kit's models are binned by
+# finger width: 3 um fingers of the 12 um p devices leaked enough more at ff, 125 C
+# to trip the extracted core at code 0.
+set wmax 6.0
+
+# drain gate source
+array set term {
+    mn1 {VDD D B}  mn2 {B A VSS}  mn3 {VDD C A}  mn4 {A B VSS}
+    mp1 {D C VDD}  mp2 {VSS B D}  mp3 {C D VDD}  mp4 {VSS A C}
+    un1 {VDD D N1_@} un4 {A B N4_@} up1 {D C P1_@} up4 {P4_@ A C}
+    sn1 {N1_@ T@ B} sn4 {N4_@ T@ VSS} sp1 {P1_@ T@B VDD} sp4 {P4_@ T@ VSS}
+    invn {T@B T@ VSS} invp {T@B T@ VDD}
+}
+set ports {VDD VSS A B C D T0 T1 T2 T3}
+
+# rules in 5 nm units
+set gap 60      ;# diffusion to diffusion
+set tp 92       ;# m2 track pitch
+set tw 56       ;# m2 track width
+set cp 140      ;# m3 column pitch
+set cw 68       ;# m3 column width
+
+snap internal
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+proc sel {layer} {
+    select clear
+    box values -100000 -100000 100000 100000
+    select area $layer
+    set b [select bbox]
+    select clear
+    return $b
+}
+
+# one cell for each device size, drawn by the kit's generator
+proc devcell {t w l} {
+    global geo
+    set name tw_core_${t}_[string map {. p} [format %g $w]]_[string map {. p} [format %g $l]]
+    if {[info exists geo($name)]} { return $name }
+    load $name
+    box values 0 0 0 0
+    set p [dict create w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]
+    if {$t eq "n"} {
+        sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] $p]
+        set d [sel ndiff]; set c [sel ndc]
+    } else {
+        sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] $p]
+        set d [sel pdiff]; set c [sel pdc]
+    }
+    set g [sel pc]
+    lassign $d dx1 dy1 dx2 dy2
+    # stripe centres, pad centre and top
+    set geo($name) [list $dx1 $dx2 $dy1 $dy2 [expr {[lindex $c 0] + 17}] [expr {[lindex $c 2] - 17}] \
+        [expr {([lindex $g 1] + [lindex $g 3]) / 2}] [expr {[lindex $g 3] + 15}]]
+    load tw_core
+    return $name
+}
+
+# a slot is: cell, left net, gate net, right net; devices wider than wmax
+# become fingers side by side
+proc slot {key k w l {flip 0}} {
+    global dev sw term wmax
+    if {[info exists dev($key)]} { set t [lindex $dev($key) 0] } else { set t [lindex $sw($key) 0] }
+    lassign [string map [list @ $k] $term($key)] d g s
+    set nf [expr {int(ceil($w / $wmax - 1e-9))}]
+    set c [devcell $t [expr {round($w / $nf * 200.0) / 200.0}] $l]
+    set out {}
+    for {set f 0} {$f < $nf} {incr f} {
+        if {($flip + $f) % 2} { lappend out [list $c $s $g $d] } else { lappend out [list $c $d $g $s] }
+    }
+    return $out
+}
+proc dummy {key rail} {
+    global dev
+    lassign $dev($key) t w l
+    return [list [devcell $t $w $l] $rail $rail $rail]
+}
+
+# matched rows: outer device in halves, inner device and leg units mirrored about
+# the centre; tokens o outer half, h inner half, i inner whole, d dummy, 0-3 leg units
+proc mrow {o i un rail centre half} {
+    global dev
+    lassign $dev($o) t wo lo
+    lassign $dev($i) t wi li
+    lassign $dev($un) t wu lu
+    set row {}
+    foreach {side toks} [list -1 [lreverse $half] 0 $centre 1 $half] {
+        foreach s $toks {
+            set f [expr {$side < 0}]
+            switch $s {
+                o { lappend row {*}[slot $o 0 [expr {$wo / 2.0}] $lo $f] }
+                h { lappend row {*}[slot $i 0 [expr {$wi / 2.0}] $li $f] }
+                i { lappend row {*}[slot $i 0 $wi $li] }
+                d { lappend row [dummy $un $rail] }
+                default { lappend row {*}[slot $un $s $wu $lu $f] }
+            }
+        }
+    }
+    return [list $rail $row]
+}
+# one row, or folded into two whose centres line up; an inner device too narrow
+# to halve sits whole in a centre, opposite a dummy unit in a single row
+proc matched {o i un rail {fold 0}} {
+    global dev
+    if {[lindex $dev($o) 1] / 2.0 < 0.42} { error "$o too narrow to halve" }
+    set halves [expr {[lindex $dev($i) 1] / 2.0 >= 0.42}]
+    if {$fold} {
+        if {$halves} { set c {}; set hb {h 3 2 o 3 d} } else { set c {i}; set hb {3 2 o 3 d} }
+        return [list [mrow $o $i $un $rail {0} {3 2 1 3 d}] [mrow $o $i $un $rail $c $hb]]
+    }
+    if {$halves} { set c {0}; set h {h o 3 2 3 1 3 2 3 d} } else { set c {0 i d}; set h {o 3 2 3 1 3 2 3 d} }
+    return [list [mrow $o $i $un $rail $c $h]]
+}
+
+# switch row: for each leg its inverter, then its switches in fingers
+proc switches {inv sws} {
+    global dev sw
+    set row {}
+    for {set k 0} {$k < 4} {incr k} {
+        lassign $dev($inv) t w l
+        lappend row {*}[slot $inv $k $w $l]
+        foreach s $sws { lappend row {*}[slot $s $k [lindex $sw($s) [expr {$k + 2}]] [lindex $sw($s) 1]] }
+    }
+    return $row
+}
+
+load tw_core
+set rows [concat [matched mn1 mn2 un1 VSS] [matched mn4 mn3 un4 VSS 1] \
+    [list [list VSS [switches invn {sn1 sn4 sp4}]]]]
+set prow [llength $rows]
+lappend rows [list VDD [switches invp sp1]]
+set rows [concat $rows [matched mp1 mp2 up1 VDD] [matched mp4 mp3 up4 VDD 1]]
+
+# x placement, rows centred on one axis, diffusion tops in line; pins are
+# net x (height, or pad above the top)
+set nr [llength $rows]
+for {set r 0} {$r < $nr} {incr r} {
+    lassign [lindex $rows $r] rail slots
+    set width [expr {-$gap}]
+    foreach s $slots {
+        lassign $geo([lindex $s 0]) dx1 dx2
+        incr width [expr {$dx2 - $dx1 + $gap}]
+    }
+    set x [expr {-($width / 2)}]
+    set place($r) {}
+    set sd($r) {}
+    set gt($r) {}
+    set hmax($r) 0
+    set pmax($r) 0
+    foreach s $slots {
+        lassign $s c ln gn rn
+        lassign $geo($c) dx1 dx2 dy1 dy2 sl sr gy gtop
+        set xo [expr {$x - $dx1}]
+        lappend place($r) [list $c $xo]
+        set h [expr {$dy2 - $dy1}]
+        lappend sd($r) [list $ln [expr {$xo + $sl}] $h] [list $rn [expr {$xo + $sr}] $h]
+        lappend gt($r) [list $gn $xo [expr {$gy - $dy2}]]
+        if {$h > $hmax($r)} { set hmax($r) $h }
+        if {$gtop - $dy2 > $pmax($r)} { set pmax($r) [expr {$gtop - $dy2}] }
+        set x [expr {$x + $dx2 - $dx1 + $gap}]
+    }
+    set xmin($r) [expr {-($width / 2)}]
+    set xmax($r) [expr {$xmin($r) + $width}]
+}
+
+# m3 columns: each net near the middle of what it reaches in every row
+set nets {}
+for {set r 0} {$r < $nr} {incr r} {
+    foreach p [concat $sd($r) $gt($r)] {
+        set n [lindex $p 0]
+        set x [lindex $p 1]
+        if {![info exists lo($r,$n)]} {
+            set lo($r,$n) $x; set hi($r,$n) $x
+            lappend inrow($n) $r
+        }
+        if {$x < $lo($r,$n)} { set lo($r,$n) $x }
+        if {$x > $hi($r,$n)} { set hi($r,$n) $x }
+        if {[lsearch $nets $n] < 0} { lappend nets $n }
+    }
+}
+set want {}
+foreach n $nets {
+    set a -1000000; set b 1000000; set m 0
+    foreach r $inrow($n) {
+        if {$lo($r,$n) > $a} { set a $lo($r,$n) }
+        if {$hi($r,$n) < $b} { set b $hi($r,$n) }
+        incr m [expr {($lo($r,$n) + $hi($r,$n)) / 2}]
+    }
+    if {$a <= $b} { set m [expr {($a + $b) / 2}] } else { set m [expr {$m / [llength $inrow($n)]}] }
+    lappend want [list $n $m]
+}
+set want [lsort -integer -index 1 $want]
+set last -1000000
+set shift 0
+foreach w $want {
+    lassign $w n m
+    set x [expr {max($m, $last + $cp)}]
+    set col($n) $x
+    incr shift [expr {$m - $x}]
+    set last $x
+}
+set shift [expr {$shift / [llength $want]}]
+foreach n $nets { set col($n) [expr {(($col($n) + $shift) / 2) * 2}] }
+
+# tracks: left-edge fill of each channel
+proc tracks {pins} {
+    global col
+    foreach p $pins {
+        lassign $p n x
+        if {![info exists a($n)]} { set a($n) $col($n); set b($n) $col($n) }
+        if {$x < $a($n)} { set a($n) $x }
+        if {$x > $b($n)} { set b($n) $x }
+    }
+    set left [lsort -integer -index 1 [lmap n [array names a] { list $n [expr {$a($n) - 60}] [expr {$b($n) + 60}] }]]
+    set out {}
+    for {set k 0} {[llength $left] > 0} {incr k} {
+        set end -1000000
+        set rest {}
+        foreach i $left {
+            lassign $i n x1 x2
+            if {$x1 > $end + 60} {
+                lappend out [list $n $k $x1 $x2]
+                set end $x2
+            } else { lappend rest $i }
+        }
+        set left $rest
+    }
+    return $out
+}
+
+# vertical stacking: rail and tap, source/drain tracks, devices, gate tracks
+set y 0
+for {set r 0} {$r < $nr} {incr r} {
+    set rail [lindex $rows $r 0]
+    set pins {}
+    foreach p $sd($r) { if {[lindex $p 0] ne $rail} { lappend pins $p } }
+    set st($r) [tracks $pins]
+    set gtk($r) [tracks $gt($r)]
+    set ns 0
+    foreach i $st($r) { set ns [expr {max($ns, [lindex $i 1] + 1)}] }
+    set ng 0
+    foreach i $gtk($r) { set ng [expr {max($ng, [lindex $i 1] + 1)}] }
+    set rc($r) [expr {$y + 48}]
+    set ytop($r) [expr {$rc($r) + max(141 + $hmax($r), 148 + ($ns - 1) * $tp)}]
+    set ys0($r) [expr {$ytop($r) - 40}]
+    set yg0($r) [expr {$ytop($r) + $pmax($r) + 70}]
+    set y [expr {$yg0($r) + ($ng - 1) * $tp + 32 + 60}]
+}
+set ylast $y
+
+# draw
+proc via1 {x y} {
+    rect m1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+}
+proc track {n x1 x2 y} {
+    global tw col vias
+    rect m2 $x1 [expr {$y - $tw / 2}] $x2 [expr {$y + $tw / 2}]
+    rect via2 [expr {$col($n) - 28}] [expr {$y - 28}] [expr {$col($n) + 28}] [expr {$y + 28}]
+    lappend vias($n) $y
+}
+
+for {set r 0} {$r < $nr} {incr r} {
+    set rail [lindex $rows $r 0]
+    foreach pl $place($r) s [lindex $rows $r 1] {
+        lassign $pl c xo
+        lassign $geo($c) dx1 dx2 dy1 dy2
+        box values 0 0 0 0
+        getcell $c child 0 0 parent $xo [expr {$ytop($r) - $dy2}]
+    }
+    # tap and rail
+    set x1 [expr {min($xmin($r), $col($rail)) - 80}]
+    set x2 [expr {max($xmax($r), $col($rail)) + 80}]
+    set c $rc($r)
+    if {$r < $prow} { set td psd; set tc psc } else { set td nsd; set tc nsc }
+    rect $td $x1 [expr {$c - 41}] $x2 [expr {$c + 41}]
+    rect $tc [expr {$x1 + 24}] [expr {$c - 17}] [expr {$x2 - 24}] [expr {$c + 17}]
+    rect li [expr {$x1 + 8}] [expr {$c - 17}] [expr {$x2 - 8}] [expr {$c + 17}]
+    rect m1 $x1 [expr {$c - 48}] $x2 [expr {$c + 48}]
+    rect mcon [expr {$x1 + 24}] [expr {$c - 17}] [expr {$x2 - 24}] [expr {$c + 17}]
+    via1 $col($rail) $c
+    rect m2 [expr {$col($rail) - 37}] [expr {$c - 32}] [expr {$col($rail) + 37}] [expr {$c + 32}]
+    rect via2 [expr {$col($rail) - 28}] [expr {$c - 28}] [expr {$col($rail) + 28}] [expr {$c + 28}]
+    lappend vias($rail) $c
+    # source and drain
+    foreach i $st($r) {
+        lassign $i n k x1 x2
+        set yt($n) [expr {$ys0($r) - $k * $tp}]
+        track $n $x1 $x2 $yt($n)
+    }
+    foreach p $sd($r) {
+        lassign $p n x h
+        set yb [expr {$ytop($r) - $h}]
+        if {$n eq $rail} {
+            rect m1 [expr {$x - 23}] [expr {$c + 40}] [expr {$x + 23}] [expr {$yb + 10}]
+        } else {
+            set y $yt($n)
+            if {$y - 32 < $yb} { rect m1 [expr {$x - 23}] [expr {$y - 32}] [expr {$x + 23}] [expr {$yb + 10}] }
+            via1 $x $y
+        }
+    }
+    array unset yt
+    # gates
+    foreach i $gtk($r) {
+        lassign $i n k x1 x2
+        set yt($n) [expr {$yg0($r) + $k * $tp}]
+        track $n $x1 $x2 $yt($n)
+    }
+    foreach p $gt($r) {
+        lassign $p n x gy
+        rect m1 [expr {$x - 26}] [expr {$ytop($r) + $gy}] [expr {$x + 26}] $yt($n)
+        via1 $x $yt($n)
+    }
+    array unset yt
+}
+
+# well over the p rows
+set x1 1000000; set x2 -1000000
+for {set r 0} {$r < $nr} {incr r} {
+    set x1 [expr {min($x1, $xmin($r), $col([lindex $rows $r 0]))}]
+    set x2 [expr {max($x2, $xmax($r), $col([lindex $rows $r 0]))}]
+}
+rect nwell [expr {$x1 - 160}] [expr {$rc($prow) - 90}] [expr {$x2 + 160}] $ylast
+
+# columns and port labels
+foreach n $nets {
+    set ys [lsort -integer $vias($n)]
+    set y1 [expr {[lindex $ys 0] - 40}]
+    set y2 [expr {max([lindex $ys end] + 40, $y1 + 200)}]
+    rect m3 [expr {$col($n) - $cw / 2}] $y1 [expr {$col($n) + $cw / 2}] $y2
+}
+foreach n $ports {
+    set y [lindex [lsort -integer $vias($n)] 0]
+    box values [expr {$col($n) - 10}] [expr {$y - 10}] [expr {$col($n) + 10}] [expr {$y + 10}]
+    label $n c m3
+    port make
+}
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "tw_core: %.2f x %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+file mkdir build/layout
+gds write build/layout/tw_core.gds
+quit -noprompt
