@@ -1,15 +1,16 @@
 .subckt tw_core VDD VSS A B C D T0 T1 T2 T3
 
-* n stacks: half the published widths, outer 2x inner
+* n stacks: the published widths, outer 2x inner
 * Wide devices are split into the halves the layout draws around the inner device, so the
 * schematic uses the model bins of the drawn fingers.
-* The narrow cell arms about 20 times faster at ss_cold, which lets mn4 stay at 1 um.
-xmn1a VDD D B VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ trip side: short, pulls b up as d rises with vdd
-xmn1b VDD D B VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmn2 B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long: weak hold on b, large gate keeps a with vss
-xmn3 VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long follower: a falls behind vdd on a step
-xmn4a A B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 um: weak enough against mp5 to arm at ss_cold
-xmn4b A B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Long inner devices keep the hold side weak; 0.5 um fingers of mn1 sat in a narrow-width
+* bin whose higher vtn lost the 1.5 V catch at fs_cold.
+xmn1a VDD D B VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip side: short, pulls b up as d rises with vdd
+xmn1b VDD D B VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2 B A VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 um: weak hold on b, large gate keeps a with vss
+xmn3 VDD C A VSS sky130_fd_pr__nfet_01v8 w=1.0 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 um follower: a falls behind vdd on a step
+xmn4a A B VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: mp5 still lifts a against it to arm at ss_cold
+xmn4b A B VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * p stacks: twice the published widths, p twelve times n
 * Wider p devices carry d and c with vdd, which the cold corners need to catch 1.5 V.

@@ -1,8 +1,8 @@
 .subckt tw_reset VDD VSS RST A D
 
 * diodes into the cell
-xmp5 A A RST VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lifts a against mn4 while b is still high; arms a settled trip at ss_cold in 18 us
-xmn5 D D RSTB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls d under mp1 until mp3 lifts c; wider costs sensitivity
+xmp5 A A RST VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lifts a against mn4 while b is still high; arms a settled trip at ss_cold in 28 us
+xmn5 D D RSTB VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pulls d under mp1 until mp3 lifts c; wider costs sensitivity
 
 * rst to rstb
 xinvp RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ holds mn5's source at vdd once released
