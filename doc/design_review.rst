@@ -2,9 +2,12 @@ Design review of the architecture
 =================================
 
 The architecture was reviewed once before any circuit existed, by hand calculation, against the
-specification. A second list of cases from a later reading of the plan was worked through with
-the first circuits. Each row gives the failing case, its severity, the fix and what covers it
-today. Where no test or run covers a row yet, the row says so.
+specification (R1 to R9). A second list of cases from a later reading of the plan was worked
+through with the first circuits (S1 to S6). After the first circuit landed, its netlists, decks
+and CI logs were reviewed together with a study of the published cell on this kit (C1 to C12),
+and the revised plan was read twice more (V1 to V5, W1 to W5). Each row gives the failing case,
+its severity, the fix and what covers it today. Where no test or run covers a row yet, the row
+says so.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +31,8 @@ today. Where no test or run covers a row yet, the row says so.
      - At ss, 1.62 V, -40 C the detected state may not hold with minimum-length devices.
      - high
      - Channel length per stack as the headroom knob (long n stacks, short p stacks).
-     - Headroom probe on the core at ss_cold, sf_hot and fs_cold (design notes). catch_all at
-       the corners is not yet run in CI.
+     - Headroom probe on the first cut (design notes); the core bench of the drawn core at every
+       corner and at the crossings; catch_all at every corner in CI.
    * - R3
      - Sensitivity falls with arming age; catch rows must be judged aged and no-trip rows fresh.
      - high
@@ -60,7 +63,7 @@ today. Where no test or run covers a row yet, the row says so.
      - high_ns is the time after release when the flag was last low, 0 if never; drops count
        falls after release.
      - Known-answer cases (high at release, low 20 ns after release, a late re-trip); rearm
-       bench. Rearm with the code forced to 15 is not yet run.
+       at every corner after 10 ms tripped. A forced code 15 was dropped (V3).
    * - R8
      - A non-inverting buffer on B gives FLAG_N low when armed.
      - medium
@@ -108,3 +111,113 @@ today. Where no test or run covers a row yet, the row says so.
      - After the ramp the supply returns to the corner's value and the cell is rearmed there
        before the idle time and the standby window.
      - quiet.
+   * - C1
+     - The cell had left the published ratios and caught nothing at any code.
+     - high
+     - Re-based on the published widths: n stacks at the published widths (MN1 and MN4 2 um, MN2 and MN3 1 um), p stacks twice the published widths, lengths per device, each size with its reason beside it.
+     - ring at every corner (catch_typ, catch_all); the code map.
+   * - C2
+     - Steps of 10 ns through the bursts made false trips and hid trips.
+     - high
+     - Breakpoints every 0.25 ns through each burst from a pulse source on a dummy node; a coarse step elsewhere.
+     - Each bench repeated once at half its steps (design notes).
+   * - C3
+     - A cell found tripped before its burst was read as a miss.
+     - high
+     - ring prints armed_before; a cell not armed before the burst prints no delay, so the row fails with that reason.
+     - Known-answer flag decks (low from release: flag_release, flag_clean); ring at every corner.
+   * - C4
+     - The no-trip rows passed only because the cell was blind.
+     - high
+     - quiet ends with a 1.5 V control burst after its standby window, printed as control_caught.
+     - Rows control_catch (every corner) and control_catch_mc (10 samples).
+   * - C5
+     - The calibration edge assumed by the plan does not exist in a short hold window.
+     - high
+     - Where no code fails, code 0 keeps the catch rows; code 0 holds at every corner with the legs fitted; the kept code is replayed over the supply range.
+     - The code map (make codemap, doc/codemap.md); ring and quiet print the code at every corner and sample.
+   * - C6
+     - A tripped cell is not cleared with the code applied.
+     - high
+     - The search drives code 0 while det_rst is high and applies the code on the falling edge half a cycle after release; rearm does the same; the leg switches are on the rail side except the MN1 legs (design notes).
+     - Search smoke test (code lines at 0 through every pulse and the half cycle after); rearm at every corner.
+   * - C7
+     - rearm at ss_cold stopped with a time step too small.
+     - medium
+     - Gear integration, reltol 1e-4 and fine steps through the burst and the release.
+     - rearm at ss_cold.
+   * - C8
+     - CI was at its budget with three benches.
+     - medium
+     - A qualified 500 ns coarse step with fine steps only at bursts and clock edges; minutes set per bench.
+     - The CI log (each bench's wall time).
+   * - C9
+     - The re-based cell's standby at minimum lengths is over the limit.
+     - medium
+     - Long inner devices (MN2, MN3 8 um, MP3 4 um) and MP1 at 2 um; standby and catch judged together on the same cell.
+     - standby and catch_typ rows.
+   * - C10
+     - The diode reset arms the cell at ss_cold only slowly.
+     - high
+     - A clearing reset of four cycles (40 us); MP5 at 8 um and MP1 at 2 um so that a settled trip arms (28 us at ss_cold, core alone).
+     - rearm at every corner after 10 ms tripped.
+   * - C11
+     - The default gmin sets the settled armed levels.
+     - medium
+     - gmin 1e-15 in every simulation of the project (signoff's [spice] options).
+     - standby; the coarse-step qualification.
+   * - C12
+     - A 20 MHz clock is too fast for the search's own test.
+     - high
+     - Bench clock 100 kHz: a step's reset one cycle, a clearing reset four, the hold window 15 us; 62 cycles worst case.
+     - settle and settle_mc; search smoke test.
+   * - V1
+     - CI time was not recomputed for a slow search.
+     - high
+     - 100 kHz clock, fine steps only at bursts and clock edges, a 500 ns step between.
+     - The CI log.
+   * - V2
+     - The locked standby rows read quiet.idd_na.
+     - high
+     - quiet keeps its standby window (clock stopped, 1 ms idle, 100 us window).
+     - standby, standby_hot.
+   * - V3
+     - Code 15 forced into a rearm fails at the hot corners.
+     - high
+     - No forced code; the rearm runs code 0 during reset and the kept code after.
+     - rearm at every corner.
+   * - V4
+     - A burst 100 ns after a rearm meets the bare cell.
+     - medium
+     - Bursts are timed from the falling edge that applies the kept code; every event's code is read and a code other than the kept one stops the run with an error.
+     - quiet's and rearm's code checks.
+   * - V5
+     - Swapped leg weights do not move the model at tt.
+     - medium
+     - The model's planted fault changes the bare cell.
+     - Not yet: comes with the model bench (pending).
+   * - W1
+     - The delay budget assumed a trip on the first peak.
+     - high
+     - The bisection tool reports the lowest amplitude that trips and the lowest whose delay meets the row; the cell is judged on the second.
+     - tools/bisect.py tests (a trip on the third peak); ring at every corner.
+   * - W2
+     - tt keeps code 0 whatever the unit.
+     - high
+     - catch_typ rests on the bare cell and is recorded unmet with its best figure after the recorded attempts.
+     - doc/attempts/catch.md; the code map at tt.
+   * - W3
+     - A 40 us clearing reset may not arm a settled trip at ss_cold with legs fitted.
+     - high
+     - The reset sized from arming a cell tripped for 10 ms at ss_cold with the legs fitted; the rearm bench rearms such a cell.
+     - rearm at ss_cold.
+   * - W4
+     - No unit meets a hot-corner edge at code 2 or above together with the ramp at sf.
+     - high
+     - Code 0 holds at every corner with the legs fitted and the kept code is checked on the ramp.
+     - quiet's ramp at every corner; the code map.
+   * - W5
+     - The CI budget rested on an unqualified coarse step.
+     - high
+     - The armed cell held 2 ms at every corner with steps of 2, 20, 100 and 500 ns; 500 ns agreed within 0.1 mV.
+     - The qualification in the design notes; the CI log.

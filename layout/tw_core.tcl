@@ -30,8 +30,8 @@ set ports {VDD VSS A B C D T0 T1 T2 T3}
 # rules in 5 nm units
 set gap 60      ;# diffusion to diffusion
 set tp 92       ;# m2 track pitch
-set tw 56       ;# m2 track width
-set cp 140      ;# m3 column pitch
+set tw 28       ;# m2 track width
+set cp 280      ;# m3 column pitch
 set cw 68       ;# m3 column width
 
 snap internal
@@ -141,11 +141,12 @@ proc switches {inv sws} {
 }
 
 load tw_core
-set rows [concat [matched mn1 mn2 un1 VSS] [matched mn4 mn3 un4 VSS 1] \
-    [list [list VSS [switches invn {sn1 sn4 sp4}]]]]
+# switch rows outside, so the cell's nodes span only the core rows
+set rows [concat [list [list VSS [switches invn {sn1 sn4 sp4}]]] \
+    [matched mn4 mn3 un4 VSS 1] [matched mn1 mn2 un1 VSS]]
 set prow [llength $rows]
-lappend rows [list VDD [switches invp sp1]]
-set rows [concat $rows [matched mp1 mp2 up1 VDD] [matched mp4 mp3 up4 VDD 1]]
+set rows [concat $rows [matched mp1 mp2 up1 VDD] [matched mp4 mp3 up4 VDD 1] \
+    [list [list VDD [switches invp sp1]]]]
 
 # x placement, rows centred on one axis, diffusion tops in line; pins are
 # net x (height, or pad above the top)
@@ -161,6 +162,7 @@ for {set r 0} {$r < $nr} {incr r} {
     set place($r) {}
     set sd($r) {}
     set gt($r) {}
+    set tie($r) {}
     set hmax($r) 0
     set pmax($r) 0
     foreach s $slots {
@@ -170,7 +172,12 @@ for {set r 0} {$r < $nr} {incr r} {
         lappend place($r) [list $c $xo]
         set h [expr {$dy2 - $dy1}]
         lappend sd($r) [list $ln [expr {$xo + $sl}] $h] [list $rn [expr {$xo + $sr}] $h]
-        lappend gt($r) [list $gn $xo [expr {$gy - $dy2}]]
+        # a dummy's gate is tied to its own stripes, not to a track
+        if {$gn eq $rail} {
+            lappend tie($r) [list [expr {$xo + $sl}] [expr {$xo + $sr}] [expr {$gy - $dy2}]]
+        } else {
+            lappend gt($r) [list $gn $xo [expr {$gy - $dy2}]]
+        }
         if {$h > $hmax($r)} { set hmax($r) $h }
         if {$gtop - $dy2 > $pmax($r)} { set pmax($r) [expr {$gtop - $dy2}] }
         set x [expr {$x + $dx2 - $dx1 + $gap}]
@@ -218,28 +225,35 @@ foreach w $want {
 set shift [expr {$shift / [llength $want]}]
 foreach n $nets { set col($n) [expr {(($col($n) + $shift) / 2) * 2}] }
 
-# tracks: left-edge fill of each channel
+# tracks: the cell's nodes nearest the devices, then nets by pin count,
+# each on the first level where it fits
 proc tracks {pins} {
     global col
     foreach p $pins {
         lassign $p n x
-        if {![info exists a($n)]} { set a($n) $col($n); set b($n) $col($n) }
+        if {![info exists a($n)]} { set a($n) $col($n); set b($n) $col($n); set cnt($n) 0 }
         if {$x < $a($n)} { set a($n) $x }
         if {$x > $b($n)} { set b($n) $x }
+        incr cnt($n)
     }
-    set left [lsort -integer -index 1 [lmap n [array names a] { list $n [expr {$a($n) - 60}] [expr {$b($n) + 60}] }]]
+    set items {}
+    foreach n [array names a] {
+        set pri [expr {[lsearch {A B C D} $n] < 0}]
+        lappend items [list $n [expr {$a($n) - 60}] [expr {$b($n) + 60}] [expr {$pri * 1000 - $cnt($n)}]]
+    }
     set out {}
-    for {set k 0} {[llength $left] > 0} {incr k} {
-        set end -1000000
-        set rest {}
-        foreach i $left {
-            lassign $i n x1 x2
-            if {$x1 > $end + 60} {
-                lappend out [list $n $k $x1 $x2]
-                set end $x2
-            } else { lappend rest $i }
+    foreach i [lsort -integer -index 3 [lsort -integer -index 1 $items]] {
+        lassign $i n x1 x2
+        for {set k 0} {1} {incr k} {
+            if {![info exists occ($k)]} { set occ($k) {} }
+            set ok 1
+            foreach o $occ($k) {
+                if {$x1 <= [lindex $o 1] + 60 && $x2 >= [lindex $o 0] - 60} { set ok 0; break }
+            }
+            if {$ok} { break }
         }
-        set left $rest
+        lappend occ($k) [list $x1 $x2]
+        lappend out [list $n $k $x1 $x2]
     }
     return $out
 }
@@ -269,9 +283,33 @@ proc via1 {x y} {
     rect m1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
     rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
 }
+# pads on a track, merged where they would leave a notch
+proc pad {x h y} {
+    global pads
+    lappend pads($y) [list [expr {$x - $h}] [expr {$x + $h}]]
+}
+proc drawpads {} {
+    global pads
+    foreach y [array names pads] {
+        set cur {}
+        foreach i [lsort -integer -index 0 $pads($y)] {
+            lassign $i a b
+            if {[llength $cur] && $a <= [lindex $cur 1] + 30} {
+                lset cur 1 [expr {max([lindex $cur 1], $b)}]
+            } else {
+                if {[llength $cur]} { rect m2 [lindex $cur 0] [expr {$y - 28}] [lindex $cur 1] [expr {$y + 28}] }
+                set cur [list $a $b]
+            }
+        }
+        rect m2 [lindex $cur 0] [expr {$y - 28}] [lindex $cur 1] [expr {$y + 28}]
+    }
+    array unset pads
+}
+# minimum-width track, widened only at its vias
 proc track {n x1 x2 y} {
     global tw col vias
     rect m2 $x1 [expr {$y - $tw / 2}] $x2 [expr {$y + $tw / 2}]
+    pad $col($n) 40 $y
     rect via2 [expr {$col($n) - 28}] [expr {$y - 28}] [expr {$col($n) + 28}] [expr {$y + 28}]
     lappend vias($n) $y
 }
@@ -313,6 +351,7 @@ for {set r 0} {$r < $nr} {incr r} {
             set y $yt($n)
             if {$y - 32 < $yb} { rect m1 [expr {$x - 23}] [expr {$y - 32}] [expr {$x + 23}] [expr {$yb + 10}] }
             via1 $x $y
+            pad $x 32 $y
         }
     }
     array unset yt
@@ -326,8 +365,14 @@ for {set r 0} {$r < $nr} {incr r} {
         lassign $p n x gy
         rect m1 [expr {$x - 26}] [expr {$ytop($r) + $gy}] [expr {$x + 26}] $yt($n)
         via1 $x $yt($n)
+        pad $x 32 $yt($n)
     }
     array unset yt
+    drawpads
+    foreach t $tie($r) {
+        lassign $t xl xr gy
+        rect m1 [expr {$xl - 23}] [expr {$ytop($r) - 20}] [expr {$xr + 23}] [expr {$ytop($r) + $gy + 26}]
+    }
 }
 
 # well over the p rows

@@ -7,8 +7,10 @@
 * bin whose higher vtn lost the 1.5 V catch at fs_cold.
 xmn1a VDD D B VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip side: short, pulls b up as d rises with vdd
 xmn1b VDD D B VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn2 B A VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 um: weak hold on b, large gate keeps a with vss
-xmn3 VDD C A VSS sky130_fd_pr__nfet_01v8 w=1.0 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 um follower: a falls behind vdd on a step
+xmn2a B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 um: weak hold on b, large gate keeps a with vss
+xmn2b B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn3a VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 um follower: a falls behind vdd on a step
+xmn3b VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmn4a A B VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: mp5 still lifts a against it to arm at ss_cold
 xmn4b A B VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

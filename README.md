@@ -3,12 +3,16 @@
 godwit-tripwire is a self-calibrating supply-transient detector for SKY130 (nfet_01v8 and
 pfet_01v8, 1.62 to 1.98 V, -40 to 125 C). It sits on the rail it watches and latches fast
 ringing on VDD or VSS, such as the upsets that a system-level ESD zap couples onto a board, into
-a sticky active-low flag. A start-up search in SystemVerilog trims the dual-latch cell to just
-short of tripping by itself and then backs off two codes; the processor reads the flag and
-re-arms the detector.
+a sticky active-low flag. A start-up search in SystemVerilog trims the dual-latch cell by adding
+binary legs until the cell fails to hold its armed state, and then backs off two codes; the
+processor reads the flag and re-arms the detector. The core with its legs is drawn in Magic and
+is simulated extracted in the whole circuit.
 
-This release is a first cut at transistor level. It does not yet meet its main function: the
-catch rows are unmet at the typical corner (see Results and doc/attempts).
+The cell is the dual latch of "Area-Efficient On-Chip Transient Detection Circuit for
+System-Level ESD Protection Against Transient-Induced Malfunction" (Chen and Ker, IEEE Trans.
+Device and Materials Reliability, 2019), section II, at the published n widths and twice the
+published p widths, with lengths chosen per device. Not every row is met yet: the results table
+below shows which, and signoff/pending gives the reasons.
 
 ## Block diagram
 
@@ -26,7 +30,7 @@ catch rows are unmet at the typical corner (see Results and doc/attempts).
 
 | block | file | ports | function |
 |---|---|---|---|
-| tw_core | spice/tw_core.spice | VDD VSS A B C D T0 T1 T2 T3 | dual latch of four n and four p stacks, 4-bit binary legs on MN1, MN4, MP1 and MP4 with series switches on the node side |
+| tw_core | spice/tw_core.spice, layout/tw_core.tcl | VDD VSS A B C D T0 T1 T2 T3 | dual latch of four n and four p stacks; 4-bit binary legs of minimum-width units beside MN1, MN4, MP1 and MP4, each leg with one series switch (node side for MN1, rail side for the others) |
 | tw_reset | spice/tw_reset.spice | VDD VSS RST A D | diode-connected MP5 (RST to A) and MN5 (RSTB to D), inverter RST to RSTB |
 | tw_schmitt | spice/tw_schmitt.spice | VDD VSS IN OUT | inverting Schmitt trigger on B, drives FLAG_N |
 | tripwire | spice/tripwire.spice | VDD VSS RST T0 T1 T2 T3 FLAG_N | analog top, wires only |
@@ -36,19 +40,23 @@ catch rows are unmet at the typical corner (see Results and doc/attempts).
 
 | signal | direction | meaning |
 |---|---|---|
-| clk | in | bench clock, 20 MHz; it may stop once done is high |
-| rst_n | in | active-low reset; a rising edge starts the search. Recovery after a detected event must pulse rst_n, which clears every register and repeats the search |
-| rearm | in | pulses det_rst once with the kept code; ignored during the search |
+| clk | in | bench clock, 100 kHz; it may stop once done is high, and must run again for a rearm |
+| rst_n | in | active-low reset, synchronised by two flip-flops; a rising edge starts the search, and low clears every register |
+| rearm | in | synchronised by three flip-flops; a rising edge after done runs one clearing reset and reapplies the kept code; ignored during the search and during a clearing reset |
 | flag_n | in | raw detector flag (FLAG_N through a kit buffer), synchronised by two flip-flops |
-| det_rst | out | reset pulse to the cell, one clock cycle |
-| code[3:0] | out | trim code; 0 is the bare cell, 15 the most sensitive |
-| done | out | high once the final code has been applied and released |
-| event_n | out | the processor's flag: flag_n while done is high, held high during the search |
+| det_rst | out | reset pulse to the cell: four cycles for a clearing reset (first, final, rearm), one cycle for a search step |
+| code[3:0] | out | trim code; 0 is the bare cell, 15 the most sensitive. It is 0 while det_rst is high and for the half cycle after each release, and changes on the falling clock edge |
+| done | out | rises on the falling edge that applies the kept code and stays high until rst_n |
+| event_n | out | the processor's flag: flag_n while done is high, held high during the search; combinational, so it works with the clock stopped |
 
-The search steps the code from 0 to 15, each step a one-cycle reset and a two-cycle hold window.
-The flag of step k is sampled at the edge that starts step k+1, so a failure aborts step k+1.
-The first code whose flag fell, less two and clamped at zero, is kept; if none fell, code 0 is
-kept. The worst case takes 54 cycles after rst_n rises.
+After rst_n rises the search runs a clearing reset (det_rst high for four cycles at code 0), then
+steps the code from 0 to 15. Each step is a one-cycle reset at code 0, the step's code applied on
+the falling edge half a cycle after release, and a hold window to the sampling edge 1.5 cycles
+later. The flag of step k is sampled at the edge that starts step k+1, so a failure aborts step
+k+1. The first code whose flag fell, less two and clamped at zero, is kept; if none fell, code 0
+is kept. A final clearing reset follows, and the kept code is applied on the falling edge after
+its release, together with done. A first failure at code k takes 17 + 3k rising clock edges after
+rst_n rises, and no failure 62, the worst case.
 
 ## Results
 

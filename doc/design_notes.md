@@ -1,10 +1,117 @@
 # Design notes
 
-Failures met while designing, each with its cause and fix. Figures name the run that made them;
-all are schematic (ngspice on the kit's continuous models through `signoff sim` or a core-alone
-deck with the same model files).
+Failures met while designing, each with its cause and fix. Figures name the run that made them.
+Unless a figure says extracted, it is schematic: ngspice on the kit's continuous models through
+`signoff sim`, or a core-alone deck with the same model files. The core-alone deck holds the
+analog top (core, reset unit, Schmitt trigger) with supplies through 1 ohm and 1 nH, an ideal
+reset pulse, the code on ideal sources applied 5 us after release, one burst 1 ms after release,
+0.25 ns breakpoints through the burst, a 50 ns maximum step elsewhere, gmin 1e-15 and gear
+integration. It is a design aid and not a bench of the project; every row is judged by the
+benches in bench/.
 
-## Headroom probe (core with legs and reset unit, 10 us)
+## Legs switched on the rail side drained B
+
+With the study's bare cell and minimum-width legs switched on the rail side, 1.5 V at fs_cold no
+longer tripped the cell, while the cell without legs caught it in 16 ns. Removing one leg group
+at a time showed the MN1 legs alone did it. The node between an MN1 leg's rail-side switch and
+its units hangs on B through the units whenever D rises. In the waveform that node gave its
+charge to B on the first peak (1.68 V to 0.4 V) and then drained B on the second peak, where the
+trip is decided. Fix: the MN1 legs switch on the node side, with their units' drains at VDD, so
+that node only ever holds D less a threshold and never sees B while the leg is off. The other
+three legs stay rail-side, where the same node helps the trip (MN4, MP4) or did no harm (MP1).
+
+## Leg leakage lost the armed state at ff_hot
+
+With the legs fitted at code 0 the cell tripped by itself within 1 ms at ff_hot (D at VDD),
+while the bare cell held with B at 36 mV. The off switches at 0.15 um leak at 125 C enough to
+lift D. Fix: every leg switch at L = 0.5 um, after which ff_hot held with B at 38 mV and the
+legs' gate load was the only cost left.
+
+## A settled trip deadlocks the reset
+
+In the whole circuit at tt the search never armed the cell: during every det_rst pulse A sat at
+1.37 V, B at 0.49 V and D at 1.30 V, and the cell fell back tripped at each release. The
+operating point at power-up was the tripped state with C near 0 V, which is also where a trip
+settles within milliseconds at tt and at the hot corners: MP4 keeps discharging C below |Vtp|
+in weak inversion. With C low, MP1 (then 12/0.22 um) is fully on and holds D above MN5's pull,
+and with D high MP3 stays off, so nothing lifts C. A core-alone check started at C = 0.5 VDD had
+armed, which hid it. Fix: MP1 at L = 2 um, five times weaker when fully on while its wide drain
+still carries D with VDD, and the reset checked from C = 0 V at tt, sf_hot, ff_hot and fs_cold.
+At ss_cold a trip held 10 ms keeps C near |Vtp|, and the reset is checked from that state, as the
+rearm bench makes it. From C = 0 V at ss_cold the reset still fails, because MN5's diode leaves D
+at Vtn (0.72 V) and MP3 (|Vtp| 1.08 V at L = 4 um) stays off; the power-up ramp of the benches
+does not reach that state.
+
+## Reset strength against the cold catch
+
+Every reset that armed a cell tripped for 10 ms at ss_cold within the 40 us clearing reset cost
+the 1.5 V catch at ss_cold and fs_cold on the study's cell: MP5's drain junction ties A to VDD
+and MN5's ties D to VSS. Fix: wider p devices (12/6 um, twice the published widths) carry D and C
+with VDD harder, which bought the catch back with MP5 at 5 um; with both n stacks at the
+published widths MP5 went to 8 um. The cell arms a 10 ms trip at ss_cold in 28 us (core alone).
+
+## Model bins of the drawn fingers
+
+The layout draws each outer device as two halves around its inner device. The extracted core
+then tripped by itself at ff_hot code 0 while the schematic held: 3 um fingers of the 12 um p
+devices sit in a leakier model bin. Fingers of up to 6 um fixed it. After that, 0.5 um fingers
+of MN1 (then 1 um in all) lost the 1.5 V catch at fs_cold in both polarities in the whole circuit
+(`signoff sim signoff/tripwire.toml ring --corner fs_cold --at amp=1.5 --schematic`), because
+their narrow-width bin has a higher threshold. Fix: the schematic splits its wide devices into
+the fingers that the layout draws, and both n stacks went to the published widths (MN1 and MN4
+as two 1 um fingers, MN2 and MN3 1/8 um, the inner length doubled to keep the hold side weak).
+
+## Coarse step between bursts
+
+The armed cell (committed core with MP1 12/2 and single-finger devices, reset released at 10 us)
+was held 2 ms at each corner with maximum steps of 2, 20, 100 and 500 ns. A and D at the end:
+
+| corner | A (V) | D (V) | B (V) | 2 ns run | 500 ns run |
+|---|---|---|---|---|---|
+| tt | 1.3102 | 0.2598 | 0.0000 | 670 s | 3 s |
+| ss_cold | 1.4354 | 0.2821 | 0.0000 | 664 s | 3 s |
+| ff_hot | 1.1402 | 0.3985 | 0.0111 | 675 s | 3 s |
+| sf_hot | 1.1051 | 0.4561 | 0.0276 | 676 s | 3 s |
+| fs_cold | 1.7699 | 0.4343 | 0.0000 | 453 s | 3 s |
+
+All four steps agreed to 0.1 mV at every corner, so the benches run a 500 ns maximum step with
+0.25 ns breakpoints through each burst and the clock's own edges. The qualification has not been
+rerun on the final sizes.
+
+## Bench schedule
+
+The bursts of the quiet bench come 100 ns after a rearm applies the kept code, not 100 ns after
+the search: the search ends at a time that depends on the first failing code, and a burst
+scheduled before the run cannot follow it with fine steps. A rearm ends with the same four-cycle
+clearing reset and the same falling-edge code as the search's final step, so the cell meets the
+burst in the state the search leaves. Every bench starts with a 10 us power-up ramp from 50 mV
+and runs the search from there, so the cell starts from the state that power-up gives it.
+
+In an ngspice `let`, a bare `>` is a redirection: `let caught = x > 0` wrote a file named 0 and
+set caught to x. The benches use `gt`.
+
+## Crossings
+
+The core bench (extracted core, reset unit, code 0) at the crossings that the ranges allow beyond
+the five corners, `signoff sim signoff/tw_core.toml core --corner C --at vdd=V --at temp=T`
+(B's highest level 1.5 to 10 us after release, A and D at the end):
+
+| process, supply, temperature | B (V) | A (V) | D (V) |
+|---|---|---|---|
+| ff, 1.62 V, 125 C | 1.3e-4 | 0.875 | 0.066 |
+| ss, 1.98 V, -40 C | 1.3e-6 | 1.795 | 0.356 |
+| fs, 1.62 V, 125 C | 3.4e-5 | 0.847 | 0.111 |
+| sf, 1.98 V, -40 C | 3.3e-6 | 1.785 | 0.283 |
+
+The core holds its armed state at every crossing. The IP
+has no resistor or capacitor, so there is no passive crossing.
+
+## First cut (superseded)
+
+The notes below belong to the first cut, whose cell left the published widths and caught
+nothing. They are kept for the failures they record.
+
+### Headroom probe (core with legs and reset unit, 10 us)
 
 Core-alone deck, the cell forced into the detected state with B and C started mid-way (a latch
 that has just flipped), codes 0 and 15, printing A, B, C, D after 10 us. With both n stacks at
@@ -30,7 +137,7 @@ After a reset release at tt (1.8 V, 27 C, code 0) D sat at 0.37 V and A at 1.29 
 under 1 nA, while MP4, with A only 0.51 V below its source, drew 1.7 uA. A release level of A
 near VDD - |Vtp| is the standby problem of the design review's R4, on the p side.
 
-## First cut: no ringing tripped the cell
+### First cut: no ringing tripped the cell
 
 With the first sizes (n stacks 1 um, MP3/MP4 0.35 um, legs of 0.42 um units) no ring up to
 1.5 V tripped the cell at any code, even one unit short of the code at which it tripped by itself.
@@ -42,7 +149,7 @@ MN2 (L = 4 um) whose gate holds A to VSS, and small p devices on A (MP3/MP4 0.42
 caught and 0.25 V ignored at about 0.8 of the self-trip edge (fresh); the next sections show
 why the whole circuit does not repeat it.
 
-## One reset cycle did not clear a tripped cell
+### One reset cycle did not clear a tripped cell
 
 In the whole circuit at tt the first two reset pulses of the search left B above 1 V, the search
 read a trip at code 0 and kept code 0. The n units were 1.7/4 um (MN1 legs) and 1.7/2 um (MN4
@@ -51,7 +158,7 @@ B, and MN2 could not discharge B within 50 ns. Fix: n units of 0.42/1 um and 0.4
 in strength and 16 times smaller in gate area. Every later run of the whole circuit clears
 the cell with the first reset pulse.
 
-## Icarus shim and supply ringing
+### Icarus shim and supply ringing
 
 A receiver on the watched rail toggles whenever VDD dips through half the supply, and each such
 input reaches Icarus at an analog time point that ngspice may later reject. The shim then prints
@@ -59,7 +166,7 @@ input reaches Icarus at an analog time point that ngspice may later reject. The 
 gate masked by done, so the search's input stays low and still once the search has ended. The
 processor's flag event_n is checked in the search smoke test instead.
 
-## Core-alone trips that the whole circuit does not repeat
+### Core-alone trips that the whole circuit does not repeat
 
 The core-alone deck started every run from the detected state, so A rose from 0 V during the
 reset pulse and was released well below its follower level. Its "self-trip codes" were resets
@@ -69,14 +176,14 @@ near C less its threshold), and the search kept code 0 at tt: no step tripped wi
 window. Fix: none yet. Sizing is now judged only in the whole circuit with the search in the
 loop; doc/attempts records the attempts on the catch rows.
 
-## Release kick as the reference disturbance
+### Release kick as the reference disturbance
 
 With a short n stack on D and MN5 widened to 11 um, the lift of D when RSTB rises tripped the
 cell at every code, code 0 included; at 10.5 um and at 11.5 um it tripped at none. The unit gates
 load D at every code, so the legs do not move this edge, and the search cannot trim it. Not
 adopted.
 
-## Schmitt trigger threshold at ss
+### Schmitt trigger threshold at ss
 
 The rising threshold of tw_schmitt is 0.708 V at ss, 1.62 V, -40 C, against the 0.65 V that the
 architecture asks for below B's tripped level (schmitt_dc deck through a kit-model wrapper, five
@@ -85,7 +192,7 @@ about 1 uA when the output flips. B reaches 0.75 V 10 ns after a forced trip at 
 flag falls after 15 ns there. Widening the n stack to 12/6 um gives 0.653 V at 30 fF of input
 charge; removing the feedback NMOS gives 0.607 V. Left for the corner closure.
 
-## d_cosim and ngspice's reset
+### d_cosim and ngspice's reset
 
 A second transient after `alterparam` and `reset` found the co-simulation with no ports
 ("mismatched XSPICE/co-simulator input counts: 4/0"), so a bench cannot run twice in one
@@ -94,14 +201,14 @@ comes 100 ns after the latest release that the search can have (2.95 us), and th
 100 ns after a rearm whose release latency (191 ns from the rearm edge) was measured in the
 rearm bench. The bench prints the age of both bursts.
 
-## Standby through MP4 at minimum length
+### Standby through MP4 at minimum length
 
 With MP3/MP4 and the MP4 units at 0.15 um, the quiet bench at tt drew 330 nA after 1 ms (v(A)
 1.31 V, so MP4 and its legs sat only 0.5 V below their source). Fix: the MP3/MP4 stack and its
 units at 0.35 um, whose |Vtp| is about 0.15 V higher. signoff sim quiet --corner tt then gave
 3.4 nA, and 2.4 to 7.5 nA over the 10 mismatch samples.
 
-## Headroom probe on the first cut
+### Headroom probe on the first cut
 
 Core-alone deck with the committed tw_core and tw_reset, the cell started with A at 0 V, B and
 C at half the supply and D at VDD, 10 us, codes 0 and 15. Without a reset the detected state
@@ -122,7 +229,7 @@ at tt, sf and ss, and at ss code 0 it was left half-way (A 0.11 V, D 0.62 V). MP
 not overcome MN4 and its legs there. This stands in the pending list; the rearm bench does not
 show it, since the cell never trips there.
 
-## Standing figures of the first cut (tt, schematic)
+### Standing figures of the first cut (tt, schematic)
 
 signoff sim ring --corner tt: no delay printed at 1.0 V or 1.5 V of either polarity (peak at
 the pin 0.99 V and 1.49 V), code 0. signoff sim quiet --corner tt: no trip at 250 mV or on the

@@ -1,47 +1,76 @@
 # Attempts on the catch rows (catch_typ, catch_all)
 
-Each attempt is a sizing of the cell, its legs and its reset unit, judged on the whole circuit
-at tt (1.8 V, 27 C) with the search logic in the loop, unless it says otherwise. All figures
-are schematic. The rows stay pending: analysis and these attempts do not show them out of
-reach, and the next attempts are named at the end.
+Each attempt is a sizing of the cell, its legs and its reset unit. Attempts 1 to 3 were judged
+on the first cut's whole circuit at tt. Attempts 4 to 7 start from the published widths and were
+judged first on a core-alone deck and then in the whole circuit. The core-alone deck holds the
+analog top (core, reset unit and Schmitt trigger) with supplies through 1 ohm and 1 nH, an ideal
+reset pulse, the code on ideal sources applied 5 us after release, one burst 1 ms after release,
+0.25 ns breakpoints through the burst, a 50 ns maximum step elsewhere, gmin 1e-15 and gear
+integration. All figures are schematic unless they say extracted.
 
 ## Attempt 1: first sizes of the architecture, lengths for headroom
 
 Both n stacks at L = 1 um, MP3/MP4 at 0.35 um, MP1/MP2 at 0.15 um, legs of 0.42 to 1 um units,
-MP5 and MN5 8 um. Core-alone deck (ideal reset pulse, burst 100 ns after release): no ring up
-to 1.5 V tripped the cell at any code, even at 0.99 of the unit width at which code 15 tripped
-by itself. Waveforms: A follows VDD on every rising half cycle (MN3 is a source follower from C,
-and the p gates on A couple it to the n-well), so MN2 grows stronger exactly when D is lifted.
+MP5 and MN5 8 um. No ring up to 1.5 V tripped the cell at any code. A followed VDD on every
+rising half cycle, so MN2 grew stronger exactly when D was lifted.
 
 ## Attempt 2: hold A to VSS, keep D free
 
-MN1/MN2 at 4 um (a large MN2 gate on A), MN3/MN4 at 2 um (a weak follower), minimum p devices
-at 0.15 um, n units 0.42/1 and 0.42/0.5 um, MP5 5 um. Core-alone deck with the cell started
-from the detected state: 1.5 V caught at both polarities and 1.0 V missed after 1 ms, 250 mV
-ignored. In the whole circuit the search never saw a trip (kept code 0, released at 2.85 us)
-and ring caught nothing at any forced code up to 15. Cause: the core-alone trips were a reset
-that had not finished, since A started from 0 V there. In the whole circuit every search step
-starts with A already near its follower level (1.42 V), and MN2 then holds B at any code.
+MN1/MN2 at 4 um, MN3/MN4 at 2 um, minimum p devices. The core-alone trips at 1.5 V came from a
+reset that had not finished. In the whole circuit the search kept code 0 and nothing tripped.
 
 ## Attempt 3: a release kick large enough for the search to see
 
-Short n stack 1 (0.42/0.15 and 0.84/0.15 um), MN3 0.42/0.15 um, MP5 2/1 um, MN5 8 to 80 um so
-that RSTB rising lifts D through MN5's overlap. With MN5 up to 10.5 um no code tripped within
-the hold window; from 11 um up every code tripped, code 0 included, and 11.5 um did not. The
-kick decides alone: the legs, whose gates load D at every code, do not move the edge, so the
-search cannot trim this cell.
+A short n stack 1 and MN5 widened until RSTB rising lifted D. The kick decided alone (every code
+tripped from MN5 at 11 um, none at 10.5 um), so the search could not trim the cell.
 
-## Best figures
+## Attempt 4: the all-corner bare cell of the catch study with binary legs
 
-ring at tt, 1 ms after the search (signoff sim ring --corner tt, attempt 2 sizes in the
-whole circuit): no delay printed at 1.0 V or 1.5 V of either polarity; peak at the pin
-0.99 V and 1.49 V; code 0; v(A) 1.31 V and v(D) 0.39 V at the burst.
+The study's bare cell (n widths half the published ones, MN2 and MN3 0.5/4, MN1 1/0.15, MN4 1/1,
+MP1 6/0.22, MP2 3/0.2, MP3 3/4, MP4 6/0.2, 2 um diodes) with rail-side legs of half-size units.
+Without legs it held at ff_hot (B 36 mV) and caught 1.5 V at fs_cold (16 and 8 ns) but not
+1.4 V. With legs fitted at code 0 it lost its armed state at ff_hot and missed 1.5 V at fs_cold.
+Minimum-width units, switches at L = 0.5 um and node-side switches on the MN1 legs repaired
+ff_hot and gave back the fs_cold catch at 1.5 V (32.9 ns positive, 25.9 ns negative). The
+2 um diodes did not arm a cell tripped for 10 ms at ss_cold. Every diode pair that armed it
+(MP5 4 to 5 um with MN5 3 to 8 um) lost the 1.5 V catch at ss_cold and fs_cold. At tt the cell
+missed 1.0 V and 1.2 V.
+
+## Attempt 5: p devices twice the published widths, MP1 long
+
+MP1/MP2 12/6 um and MP3/MP4 12/6 um (p to n ratio 12), MP5 5 um, MN5 4 um. The wider p devices
+carry D and C with VDD, and the cold catches came back with a reset that arms. In the whole
+circuit the first reset after power-up met a cell whose C had settled near 0 V: MP1 fully on
+held D at 1.3 V against MN5, and D high kept MP3 off, so the search never armed the cell. MP1 at
+L = 2 um (12/2) let MN5 pull D under it from that state at every corner except ss_cold. Core
+alone: 1.5 V caught at ss_cold and fs_cold in both polarities (15.9 and 7.9 ns), 1.4 V missed,
+ff_hot held (B 11 mV), tt missed 1.2 V, standby 33 nA at tt.
+
+## Attempt 6: fingers as drawn
+
+The layout splits each outer device into halves around its inner device. With the schematic
+split the same way, MN1 fell into the 0.5 um model bin, whose higher threshold lost the 1.5 V
+catch at fs_cold again in both polarities (whole circuit, `signoff sim signoff/tripwire.toml
+ring --corner fs_cold --at amp=1.5 --schematic`). Doubling both n stacks to the published widths
+(MN1 and MN4 as two 1 um fingers, MN2 and MN3 1/8 um) restored it, and MP5 at 8 um arms the
+stronger MN4 at ss_cold in 28 us. Core alone: 1.5 V caught at ss_cold and fs_cold in both
+polarities, 1.4 V missed, tt caught 1.3 V (15.9 ns) and missed 1.2 V, standby 57 nA at tt.
+
+## Best figures and what stays unmet
+
+catch_typ: the bare cell catches 1.3 V at tt and misses 1.2 V on the core-alone deck (attempt
+6); the whole-circuit figures are in the README's results table. The search keeps code 0 at tt,
+because no code fails its hold window there: the cell's own edge at tt is set by subthreshold
+leakage and settles over milliseconds, far beyond the two codes of back-off (design review W2).
+Every attempt that made the bare cell catch lower at tt lost the armed state at ff_hot or the
+reset at ss_cold. The row stays unmet with this figure.
+
+catch_all: met or missed per corner as the results table shows; the cold corners sit within
+about 7 % of 1.5 V (1.4 V missed, 1.5 V caught) on the core-alone deck.
 
 ## Next
 
-The cell must respond to the ring differentially: D lifted towards VDD while A stays with VSS.
-The couplings that decide this are the gate areas in strong inversion (MN2 on A to VSS, MP3 on
-D to VDD) against those in weak inversion (MN1 and its units on D, MP4 and its units on A),
-which the 2:1 width ratio weights the wrong way. Worth trying next: legs whose gates are
-switched between their node and the off rail, so that units off add no load; the reset
-diodes' overlaps as the designed coupling; and a hold window long enough to see a slow edge.
+A hold test that fails at tt and tracks the ringing threshold, as the design review's W2 asks:
+for example a hold window taken with the supply stepped by the search itself, so that the cell's
+own edge is seen at the supply excursion that the ring makes. It changes the architecture and
+wants the same review before it is built.
