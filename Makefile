@@ -30,6 +30,11 @@ build/layout/tw_core.gds: layout/tw_core.tcl
 sim: logic layout
 	for bench in ring quiet rearm; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
+# code map, every corner, written to doc/codemap.md; tens of minutes, not in CI
+.PHONY: codemap
+codemap: logic
+	$(PYTHON) tools/codemap.py
+
 # what CI runs
 test: logic layout
 	$(PYTHON) -m pytest -q tests

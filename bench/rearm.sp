@@ -6,16 +6,15 @@ rearm: power-up, search, a trip, 10 ms tripped, rearm and a hold with the kept c
 * The rearm rises between two edges and the kept code returns 70 us later.
 .param f=60e6 th=1e7 tb=700u rr=10.705m
 .param tp={atan(2*3.141592653589793*f/th)/(2*3.141592653589793*f)}
-.param trip={2.0/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
+.param trip={1.5/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
 .param tstop={rr+70u+200u}
 .csparam tb={tb} rr={rr} tstop={tstop}
 
 * power-up over 10 us from 50 mV (ngspice finds no operating point at 0 V at ss, -40 C),
-* then a 2 V burst of negative polarity: the bench rearms a trip, and 1.5 V sits too
-* close to the cold corners' threshold to make one every time
+* then a 1.5 V burst of positive polarity; a run whose cell did not trip stops with an error
 vsup sup_src ring pwl(0 50m 10u {vdd})
-vring ring 0 dc 0 sin(0 {-trip} {f} {tb} {th} 0)
-vgnd gnd_src 0 dc 0 sin(0 {-trip/4} {f} {tb+10n} {th} 0)
+vring ring 0 dc 0 sin(0 {trip} {f} {tb} {th} 0)
+vgnd gnd_src 0 dc 0 sin(0 {trip/4} {f} {tb+10n} {th} 0)
 
 * clock for the search, stopped through the tripped time, back for the rearm
 vclk1 clk_src clk_mid pulse(0 {vdd} 10u 1n 1n 4.999u 10u 66)

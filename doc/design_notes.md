@@ -61,6 +61,49 @@ their narrow-width bin has a higher threshold. Fix: the schematic splits its wid
 the fingers that the layout draws, and both n stacks went to the published widths (MN1 and MN4
 as two 1 um fingers, MN2 and MN3 1/8 um, the inner length doubled to keep the hold side weak).
 
+## The reset driver sagged at ss_cold
+
+In the whole circuit at ss_cold the first clearing reset after power-up left A at 0.35 V and the
+search stopped at code 0 with a cell that never armed. det_rst, from a kit buf_2, sat at 1.43 V:
+MP5 (8 um) conducts from RST into A while MN4 still holds A down, and the buffer's pull-up could
+not carry that current. With A at 0.35 V MN2 stays off and B cannot fall. Fix: det_rst is driven
+by a kit buf_8; the search then arms the cell at ss_cold (done after 62.4 cycles, code 0). The
+IP's RST pin therefore needs a driver of about a buf_8's strength, which the datasheet states.
+
+## Wiring capacitance of the drawn core
+
+The first drawing put 42 to 46 fF of wiring on each cell node (B to VSS 18 fF, A to D 7 fF), and
+the whole circuit with the extracted core missed 1.5 V at fs_cold, which the schematic caught in
+16 and 8 ns. Shorter, minimum-width metal-2 tracks, the switch rows moved outside the core rows
+and dummy gates tied locally brought the nodes to 29 to 36 fF (A 32.9, B 30.9, C 36.1, D 29.1 fF,
+summed from `signoff extract`), and the fs_cold threshold moved to between 1.5 and 1.6 V on the
+core-alone deck with the extracted core. Further changes tried on the extracted netlist (MP4 at
+0.18 um, MP3 at 6 um, MP3 and MP4 a third wider) did not move it. The row stays unmet there.
+
+## Schmitt trigger
+
+The first trigger's rising threshold was 0.71 V at ss_cold and 0.77 V at fs_cold, and its
+feedback device (nfet 0.42/20) sits in a model bin whose Pclm turns negative at ss, -40 C, so
+ngspice stopped with a fatal error there. Any p device from VDD gated by IN put the threshold at
+0.66 to 0.8 V at fs_cold. Fix: the input stage runs from a replica supply P1, one NMOS threshold
+below VDD like B's tripped level, with its p devices in their own n-well tied to P1, and two
+inverters restore full swing. `signoff sim signoff/tripwire.toml schmitt_dc` gives a rising
+threshold of 0.39 to 0.57 V and a falling one of 0.25 to 0.46 V over the five corners, with the
+flag falling in 0.7 to 1.5 ns. After IN returns to 0 V the output rises in 47 ns at ss_cold
+(2 ns or less elsewhere); the rearm row is met there only because B has already fallen during
+the reset pulse.
+
+## A large burst at ss_cold leaves a cell that cannot be rearmed
+
+With the rearm bench's trip burst at 2 V (negative polarity) the cell at ss_cold sat for the
+whole 10 ms with B at 2.36 V, above the 1.62 V supply, and C at -0.35 V: the burst pumped
+charge onto both nodes, and at -40 C no leakage takes it off again. During the rearm MN4, with
+2.5 V on its gate, held A at 0.26 V against MP5, MN2 stayed off and B never fell, so the flag
+stayed low after the release (`signoff sim signoff/tripwire.toml rearm --corner ss_cold`, extracted
+core, node levels from the same deck with the cell nodes saved). The bench trips the cell at the
+1.5 V of the architecture instead. A cell tripped by a larger burst at the cold corners still
+needs a way to clear B; it stands in the pending list.
+
 ## Coarse step between bursts
 
 The armed cell (committed core with MP1 12/2 and single-finger devices, reset released at 10 us)
