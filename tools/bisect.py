@@ -8,7 +8,7 @@ Deck contract:
 - A complete ngspice deck with exactly one line `.param amp=NUMBER pol=NUMBER`. Each trial is a
   copy with those two values replaced: amp in volts, the first peak of the VDD disturbance; pol 1 or -1.
 - The tool runs `ngspice -b -r trial.raw trial.sp` in a run folder of its own per trial, with a
-  `.spiceinit` there that sets num_threads=1 and sourcepath to the deck's folder (relative
+  `.spiceinit` there that sets num_threads=1, the kit's compatibility mode (hsa) and sourcepath to the deck's folder (relative
   .include lines still resolve). The analysis is the deck's own (no `run` in .control: batch mode
   with -r runs it). A trial that outlives --timeout seconds is a failure, not a miss.
 - The deck saves v(flag_n), v(vdd_pin), v(vss_pin) (`flag_n` etc. are accepted too) and prints
@@ -237,7 +237,8 @@ def simulate(deck, amp, pol, folder, settings):
     """Run one trial in its own folder and judge it. Raises BisectError on any failure."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "trial.sp").write_text(deck_with(settings["text"], amp, pol))
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset sourcepath = ( {deck.parent.resolve()} )\n")
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset sourcepath = ( {deck.parent.resolve()} )\n")
     raw = folder / "trial.raw"
     if raw.exists():
         raw.unlink()

@@ -2,7 +2,7 @@
 
 Each attempt is a sizing of the cell, its legs and its reset unit. Attempts 1 to 3 were judged
 on the first cut's whole circuit at tt. Attempts 4 to 7 start from the published widths and were
-judged first on a core-alone deck and then in the whole circuit. The core-alone deck holds the
+judged first on a core-alone deck and then in the whole circuit (attempt 7 on the extracted core). The core-alone deck holds the
 analog top (core, reset unit and Schmitt trigger) with supplies through 1 ohm and 1 nH, an ideal
 reset pulse, the code on ideal sources applied 5 us after release, one burst 1 ms after release,
 0.25 ns breakpoints through the burst, a 50 ns maximum step elsewhere, gmin 1e-15 and gear
@@ -56,17 +56,31 @@ ring --corner fs_cold --at amp=1.5 --schematic`). Doubling both n stacks to the 
 stronger MN4 at ss_cold in 28 us. Core alone: 1.5 V caught at ss_cold and fs_cold in both
 polarities, 1.4 V missed, tt caught 1.3 V (15.9 ns) and missed 1.2 V, standby 57 nA at tt.
 
+## Attempt 7: the drawn core
+
+The first drawing put 42 to 46 fF of wiring on each cell node, and the whole circuit with the
+extracted core missed 1.5 V at fs_cold in both polarities. A second drawing with shorter,
+narrower tracks brought the nodes to 29 to 36 fF, and the fs_cold threshold on the core-alone
+deck with the extracted core to between 1.5 and 1.6 V (1.6 V caught in 15.9 and 23.9 ns). MP4 at
+0.18 um, MP3 at 6 um and MP3 and MP4 a third wider, tried on the extracted netlist, did not move
+it. The reset unit's diodes (MP5 7 to 8 um, MN5 2 um) did not either.
+
 ## Best figures and what stays unmet
 
-catch_typ: the bare cell catches 1.3 V at tt and misses 1.2 V on the core-alone deck (attempt
-6); the whole-circuit figures are in the README's results table. The search keeps code 0 at tt,
-because no code fails its hold window there: the cell's own edge at tt is set by subthreshold
-leakage and settles over milliseconds, far beyond the two codes of back-off (design review W2).
-Every attempt that made the bare cell catch lower at tt lost the armed state at ff_hot or the
-reset at ss_cold. The row stays unmet with this figure.
+The code map (`make codemap`, doc/codemap.md, schematic) gives the bare cell's minimum detected
+amplitude, which is also the calibrated one, since every corner keeps code 0: 1.302 V at tt,
+1.380 / 1.407 V (+ / -) at ss_cold, 1.072 V at ff_hot, 1.012 / 1.031 V at sf_hot and 1.463 V at
+fs_cold. Even code 15 catches only 1.137 / 1.159 V at tt, so no code of this leg unit reaches
+1.0 V there.
 
-catch_all: met or missed per corner as the results table shows; the cold corners sit within
-about 7 % of 1.5 V (1.4 V missed, 1.5 V caught) on the core-alone deck.
+catch_typ: 1.302 V at tt against 1.0 V. The search keeps code 0 at tt because no code fails its
+hold window there: the cell's own edge at tt is set by subthreshold leakage and settles over
+milliseconds, far beyond the two codes of back-off (design review W2). Every attempt that made
+the bare cell catch lower at tt lost the armed state at ff_hot or the reset at ss_cold. The row
+stays unmet with this figure.
+
+catch_all: met at tt, ff_hot and sf_hot in the whole circuit with the extracted core; missed at
+fs_cold (threshold between 1.5 and 1.6 V extracted) and, for negative polarity, at ss_cold.
 
 ## Next
 
