@@ -62,7 +62,11 @@ let armed_before = win_clean
 echo "armed_before = $&armed_before"
 if armed_before gt 0
   if win_lastfall gt 0
+* a flag already low at the first peak is caught within 0 ns of it
     let delay_ns = (win_lastfall - tb - tp) * 1e9
+    if delay_ns lt 0
+      let delay_ns = 0
+    end
     echo "delay_ns = $&delay_ns"
   else
     echo "no trip: the flag is high at the end of the run"

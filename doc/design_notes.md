@@ -121,6 +121,18 @@ All four steps agreed to 0.1 mV at every corner, so the benches run a 500 ns max
 0.25 ns breakpoints through each burst and the clock's own edges. The qualification has not been
 rerun on the final sizes.
 
+## Half steps
+
+Each bench was run once at tt with every step halved (0.125 ns breakpoints through the bursts and
+a 250 ns maximum step), from the run folders of `signoff sim signoff/tripwire.toml BENCH --corner
+tt --samples 0` with the extracted core, against the same runs at the committed steps:
+
+| bench | committed steps | half steps |
+|---|---|---|
+| ring, 1.5 V, + / - | delay_ns 15.312 / 7.122 | 15.313 / 7.122 |
+| quiet | no trips, settle 62.4 cycles, idd_na 46.355, control caught | no trips, 62.4, 46.357, caught |
+| rearm | high_ns 0, drops 0, powerup_frac 1 | high_ns 0, drops 0 |
+
 ## Bench schedule
 
 The bursts of the quiet bench come 100 ns after a rearm applies the kept code, not 100 ns after
