@@ -60,11 +60,15 @@ rst_n rises, and no failure 62, the worst case.
 
 ## Results
 
-The table is spec/table.md of `make test` run by .ci/run on a clean clone (signoff 1.6c), on
-the schematic: every block as transistors, the search logic in Icarus through ngspice's d_cosim.
-No layout exists yet, so no row is judged on an extracted netlist. "Not measured" means that no
-run printed the figure: no catch delay because the cell did not trip, and the rearm rows
-because ngspice stopped at ss_cold.
+The table is spec/table.md of `make test`, run by .ci/run on a clean clone (signoff 1.6c). The
+core is simulated extracted from its layout, and the reset unit, the Schmitt trigger and the kit
+buffers as schematic transistors, with the search logic in Icarus through ngspice's d_cosim.
+The status column is signoff's own wording.
+"Not measured" means that at least one run printed no figure for the row. For the catch rows
+that happens where the cell was armed before its burst (armed_before 1) but held no trip at the
+end, and for the rearm rows where the trip burst left no held trip to rearm. The same run gave
+`signoff run signoff/tw_core.toml` SIGNOFF PASS: DRC, LVS and the core row on the extracted core,
+1,968 um2, and both planted faults caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,42 +78,61 @@ because ngspice stopped at ss_cold.
 | No trip on a 10 us supply ramp across 1.62 to 1.98 V, both directions, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | No trip on 250 mV peak ringing in 10 fixed-seed mismatch samples, each with its own search | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | No trip on the 10 us supply ramp in 10 fixed-seed mismatch samples, each with its own search | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| The start-up search settles within 64 clock cycles, every corner | at most 64 | 53.04 | cycles | ss_cold | 53.038 | 53.04 | met on the schematic |
-| The start-up search settles within 64 clock cycles in 10 fixed-seed mismatch samples | at most 64 | 53.039 | cycles | tt sample 3 | 53.039 | 53.039 | met on the schematic |
+| The start-up search settles within 64 clock cycles, every corner | at most 64 | 62.4 | cycles | tt | 23.4 | 62.4 | met on the schematic |
+| The start-up search settles within 64 clock cycles in 10 fixed-seed mismatch samples | at most 64 | 62.4 | cycles | tt sample 1 | 62.4 | 62.4 | met on the schematic |
 | After reset release the flag is high within 50 ns | at most 50 |  | ns |  |  |  | not measured |
 | After re-arming, the flag holds high through the hold run | at most 0 |  |  |  |  |  | not measured |
-| A power-up ramp comes up re-armed: flag over VDD after the search | at least 0.9 |  |  |  |  |  | not measured |
-| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 3.4034 | nA | tt | 3.4034 | 3.4034 | met on the schematic |
-| Stretch: standby current at 125 C, fast corner | at most 2000 | 767.12 | nA | ff_hot | 767.12 | 767.12 | met on the schematic (stretch) |
+| A power-up ramp comes up re-armed: flag over VDD after the search | at least 0.9 | 1 |  | sf_hot | 1 | 1 | met on the schematic |
+| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 46.355 | nA | tt | 46.355 | 46.355 | met on the schematic |
+| Stretch: standby current at 125 C, fast corner | at most 2000 | 12522 | nA | ff_hot | 12522 | 12522 | missed on the schematic (stretch) |
 | Model against transistors at typical, with the code the search found: minimum detected amplitude at 20, 60 and 200 MHz, worst error | at most 15 |  | % |  |  |  | not measured |
 | Search logic: failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Search logic: unknown outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Search logic through the kit's stock OpenROAD flow: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
 | Search logic: worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Search logic: worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Schmitt trigger rising threshold below B's tripped level at every corner | at most 0.65 | 0.77 | V | fs_cold | 0.5247 | 0.77 | missed on the schematic |
-| Schmitt trigger falling threshold above the noise on an armed B | at least 0.15 | 0.3413 | V | ss_cold | 0.3413 | 0.47455 | met on the schematic |
+| Schmitt trigger rising threshold below B's tripped level at every corner | at most 0.65 | 0.56799 | V | fs_cold | 0.39458 | 0.56799 | met on the schematic |
+| Schmitt trigger falling threshold above the noise on an armed B | at least 0.15 | 0.25147 | V | ss_cold | 0.25147 | 0.46315 | met on the schematic |
 | No trip while idle after the ramp, rearmed at the corner supply | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| The cell kept quiet still catches a 1.5 V control burst after its standby window, every corner | at least 1 | 0 |  | ss_cold | 0 | 1 | missed on the schematic |
+| The cell kept quiet still catches a 1.5 V control burst in 10 fixed-seed mismatch samples | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 
-Rows not met and parts not built stand in signoff/pending with their reasons; CI prints that
-list after every run.
+Catch delays from the same run, in ns (first peak to the flag's last fall; 0 where the flag was
+already low at the first peak). A dash is a burst that left no held trip. Every corner kept code
+0.
+
+| corner | 1.0 V + | 1.0 V - | 1.5 V + | 1.5 V - |
+|---|---|---|---|---|
+| tt | - | - | 15.3 | 7.1 |
+| ss_cold | | | 0 | - |
+| ff_hot | | | 0 | 6.5 |
+| sf_hot | | | 0 | 6.3 |
+| fs_cold | | | - | - |
+
+The code map (doc/codemap.md) gives the thresholds before and after calibration at every
+corner. The rows that are not met, and the parts not built yet, stand in signoff/pending with
+their reasons; CI prints that list after every run.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog, Python 3 with
-pytest and NumPy, GNU make, and `signoff`, the project's tested sign-off command. `signoff run`
-ends with one verdict line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failure is on the pending list.
+The project needs ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog, Magic with the
+kit's device generators, Python 3 with pytest, NumPy and spicelib, GNU make, and `signoff`, the
+project's tested sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make sim` | runs the whole circuit at the typical corner (ring, quiet and rearm benches) and prints their figures |
-| `make test` | what CI runs: the pytest cases, then `signoff run signoff/tripwire.toml` whole, then the pending list |
+| `make test` | what CI runs: the pytest cases, then `signoff run` whole on signoff/tw_core.toml and signoff/tripwire.toml, then the pending list |
+| `make layout` | draws the core (build/layout/tw_core.gds) from layout/tw_core.tcl |
+| `make codemap` | the code map at every corner into doc/codemap.md (tens of minutes, not in CI) |
 
 ## Documents
 
 - doc/design_review.rst: the review findings of the architecture and what covers each.
-- doc/design_notes.md: design failures met, with cause and fix, and the headroom probe.
+- doc/design_notes.md: design failures met, with cause and fix, the coarse-step qualification, the half-step check and the crossings.
 - doc/attempts/: the recorded attempts on rows that are still unmet.
+- doc/codemap.md: first failing code, kept code and thresholds before and after calibration at every corner.
+- doc/layout/tw_core.png: the drawn core, made by tools/layout_png.py.

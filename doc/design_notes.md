@@ -142,6 +142,10 @@ clearing reset and the same falling-edge code as the search's final step, so the
 burst in the state the search leaves. Every bench starts with a 10 us power-up ramp from 50 mV
 and runs the search from there, so the cell starts from the state that power-up gives it.
 
+At ff_hot and sf_hot a positive 1.5 V burst trips the cell on its first rising edge, and the
+flag falls up to 1.4 ns before the first peak. ring reports such a catch as 0 ns after the
+first peak, since the flag is low at the peak; a negative delay read like a sign error.
+
 In an ngspice `let`, a bare `>` is a redirection: `let caught = x > 0` wrote a file named 0 and
 set caught to x. The benches use `gt`.
 
