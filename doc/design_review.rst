@@ -97,7 +97,8 @@ says so.
      - The code is never tried at a temperature or supply other than the one it was found at.
      - high
      - Replay each corner's code at the opposite extremes.
-     - Not yet: comes with the corner closure (pending).
+     - ring and quiet at each corner's opposite temperature and supply extreme (design notes,
+       crossings); every corner keeps code 0.
    * - S5
      - Rearm reuses a code held in flip-flops on the watched rail, which the event may upset.
      - medium

@@ -165,6 +165,20 @@ the five corners, `signoff sim signoff/tw_core.toml core --corner C --at vdd=V -
 The core holds its armed state at every crossing. The IP
 has no resistor or capacitor, so there is no passive crossing.
 
+Every corner keeps code 0, so each corner's code was replayed at the opposite temperature and
+supply extreme by running ring (1.5 V, both polarities) and quiet there, `signoff sim
+signoff/tripwire.toml BENCH --corner C --at vdd=V --at temp=T` (quiet with `--samples 0`),
+extracted core. Each search there kept code 0 as well, so the benches met the replayed code:
+
+| process, supply, temperature | kept code | 1.5 V delay + / - (ns) | 250 mV, ramp, idle trips | control caught | idd_na |
+|---|---|---|---|---|---|
+| ss, 1.98 V, 125 C | 0 | 14.8 / 6.9 | 0, 0, 0 | yes | 2575 |
+| ff, 1.62 V, -40 C | 0 | 0 / 7.2 | 0, 0, 0 | yes | 0.31 |
+| sf, 1.98 V, -40 C | 0 | 0 / 7.1 | 0, 0, 0 | yes | 2.9 |
+| fs, 1.62 V, 125 C | 0 (first failing code 1) | 15.3 / 7.2 | 0, 0, 0 | yes | 6999 |
+
+Not run at the crossings: the Schmitt trigger's DC bench and the rearm bench.
+
 ## First cut (superseded)
 
 The notes below belong to the first cut, whose cell left the published widths and caught
