@@ -177,7 +177,18 @@ extracted core. Each search there kept code 0 as well, so the benches met the re
 | sf, 1.98 V, -40 C | 0 | 0 / 7.1 | 0, 0, 0 | yes | 2.9 |
 | fs, 1.62 V, 125 C | 0 (first failing code 1) | 15.3 / 7.2 | 0, 0, 0 | yes | 6999 |
 
-Not run at the crossings: the Schmitt trigger's DC bench and the rearm bench.
+The Schmitt trigger's DC bench at the same four crossings (`signoff sim signoff/tripwire.toml
+schmitt_dc --corner C --at vdd=V --at temp=T`):
+
+| process, supply, temperature | rising threshold (V) | falling threshold (V) | fall (ns) |
+|---|---|---|---|
+| ff, 1.62 V, 125 C | 0.445 | 0.400 | 0.79 |
+| ss, 1.98 V, -40 C | 0.523 | 0.385 | 1.31 |
+| fs, 1.62 V, 125 C | 0.492 | 0.441 | 0.98 |
+| sf, 1.98 V, -40 C | 0.467 | 0.362 | 0.87 |
+
+Both thresholds stay inside their rows at every crossing. Not run at the crossings: the rearm
+bench.
 
 ## First cut (superseded)
 
