@@ -43,10 +43,19 @@ let win_event = tb
 .endc
 .include $ROOT/bench/flag.inc
 .control
+let code_at = t_done + 1e-6
+.endc
+.include $ROOT/bench/code.inc
+.control
+let kept = code
 let code_at = tb
 .endc
 .include $ROOT/bench/code.inc
 .control
+if code ne kept
+  echo "error: code $&code at the burst, not the kept $&kept"
+  quit 1
+end
 echo "code = $&code"
 meas tran vdd_before find v(vdd_pin) at=$&tb
 let rise = pol * (v(vdd_pin) - vdd_before)
