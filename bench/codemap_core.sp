@@ -72,8 +72,9 @@ vt2 t2_src 0 pwl(0 0 {tcode} 0 {tcode+1n} {b2*vdd})
 vt3 t3_src 0 pwl(0 0 {tcode} 0 {tcode+1n} {b3*vdd})
 
 * fine steps through the burst
-* Each edge of this source is a breakpoint, so the step stays at 0.25 ns there.
-vfine fine 0 pulse(0 1 {tb-5n} 0.25n 0.25n 0 0.5n 800)
+* Each corner of this pulse is a breakpoint, 0.25 ns apart. A pulse of zero width gives
+* ngspice no breakpoints after its first period, so the width is not zero.
+vfine fine 0 pulse(0 1 {tb-5n} 0.25n 0.25n 0.25n 1n 400)
 rfine fine 0 1meg
 
 .save v(flag_n) v(vdd_pin) v(vss_pin) v(rst) v(t0) v(t3) v(xdut.a) v(xdut.b) v(xdut.c) v(xdut.d)

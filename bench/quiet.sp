@@ -32,9 +32,9 @@ vrearm rearm_src 0 pwl(0 0 {r1} 0 {r1+1n} {vdd} {r1+10u} {vdd} {r1+10.001u} 0
 + {r2} 0 {r2+1n} {vdd} {r2+10u} {vdd} {r2+10.001u} 0 {r3} 0 {r3+1n} {vdd} {r3+10u} {vdd} {r3+10.001u} 0)
 
 * fine steps through the three bursts
-vfine1 fine1 0 pulse(0 1 {tb1-5n} 0.25n 0.25n 0 0.5n 1000)
-vfine2 fine2 0 pulse(0 1 {tb2-5n} 0.25n 0.25n 0 0.5n 1000)
-vfine3 fine3 0 pulse(0 1 {tb3-5n} 0.25n 0.25n 0 0.5n 800)
+vfine1 fine1 0 pulse(0 1 {tb1-5n} 0.25n 0.25n 0.25n 1n 500)
+vfine2 fine2 0 pulse(0 1 {tb2-5n} 0.25n 0.25n 0.25n 1n 500)
+vfine3 fine3 0 pulse(0 1 {tb3-5n} 0.25n 0.25n 0.25n 1n 400)
 rfine1 fine1 0 1meg
 rfine2 fine2 0 1meg
 rfine3 fine3 0 1meg

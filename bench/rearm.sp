@@ -23,8 +23,8 @@ vrst rstn_src 0 pwl(0 0 21u 0 21.001u {vdd})
 vrearm rearm_src 0 pwl(0 0 {rr} 0 {rr+1n} {vdd} {rr+10u} {vdd} {rr+10.001u} 0)
 
 * fine steps through the burst and the release
-vfine1 fine1 0 pulse(0 1 {tb-5n} 0.25n 0.25n 0 0.5n 1000)
-vfine2 fine2 0 pulse(0 1 {rr+65u-5n} 0.25n 0.25n 0 0.5n 1000)
+vfine1 fine1 0 pulse(0 1 {tb-5n} 0.25n 0.25n 0.25n 1n 500)
+vfine2 fine2 0 pulse(0 1 {rr+65u-5n} 0.25n 0.25n 0.25n 1n 500)
 rfine1 fine1 0 1meg
 rfine2 fine2 0 1meg
 

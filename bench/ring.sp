@@ -21,8 +21,9 @@ vrst rstn_src 0 pwl(0 0 21u 0 21.001u {vdd})
 vrearm rearm_src 0 0
 
 * fine steps through the burst
-* Each edge of this source is a breakpoint, so the step stays at 0.25 ns there.
-vfine fine 0 pulse(0 1 {tb-5n} 0.25n 0.25n 0 0.5n 800)
+* Each corner of this pulse is a breakpoint, 0.25 ns apart. A pulse of zero width gives
+* ngspice no breakpoints after its first period, so the width is not zero.
+vfine fine 0 pulse(0 1 {tb-5n} 0.25n 0.25n 0.25n 1n 400)
 rfine fine 0 1meg
 
 .include $ROOT/bench/harness.inc
