@@ -35,6 +35,35 @@ sim: logic layout
 codemap: logic
 	$(PYTHON) tools/codemap.py
 
+# search logic alone: the self-checking bench and the stock flow
+.PHONY: logic-bench flow
+logic-bench:
+	$(PYTHON) tools/logic_bench.py
+
+flow:
+	$(PYTHON) flow/flow.py
+
+# arming-age sweep at typical: thresholds 100 ns, 10 us and 1 ms after the search
+.PHONY: age-sweep
+age-sweep: logic layout
+	rm -rf build/signoff/age_sweep
+	MODEL_BENCH_AGES_US="0.1 10 1000" signoff sim $(CONFIG) model --corner tt --out build/signoff/age_sweep
+
+# datasheet record: the model bench at typical with more frequencies for the curve
+DATASHEET_MHZ = 15 30 50 80 150 250
+.PHONY: datasheet-record plots
+datasheet-record: logic layout
+	rm -rf build/signoff/datasheet_model
+	MODEL_BENCH_EXTRA_MHZ="$(DATASHEET_MHZ)" signoff sim $(CONFIG) model --corner tt --out build/signoff/datasheet_model
+	mkdir -p doc/data
+	cp build/signoff/datasheet_model/spec/model/tt/model.json doc/data/model_tt.json
+
+PYTHON_EXE ?= python3
+plots: layout
+	mkdir -p doc/plots
+	$(PYTHON) tools/datasheet_plots.py doc/data/model_tt.json doc/plots/threshold.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/tw_core.gds doc/layout/tw_core.png
+
 # what CI runs
 test: logic layout
 	$(PYTHON) -m pytest -q tests

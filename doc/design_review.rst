@@ -24,9 +24,10 @@ says so.
      - high
      - Pipelined steps: the flag of step k is sampled at the edge that starts step k+1 and a
        failure aborts step k+1 (55 cycles worst case).
-     - Search smoke test in ngspice (self-trip codes 0, 1, 2, 9, 15 and never, a trip 4 ns
-       before the sampling edge, done within 64 cycles); quiet prints settle_cycles and code.
-       The self-checking logic bench with the model is not built yet.
+     - The logic bench (logic_bench row): tw_search around tw_model with self-trips at codes
+       0, 1, 2, 9, 15 and never (kept 0, 0, 0, 7, 13, 0), a trip 5 ns before a sampling edge,
+       done within 64 cycles; its planted fault (a back-off of one code). The search smoke test
+       in ngspice; quiet prints settle_cycles and code.
    * - R2
      - At ss, 1.62 V, -40 C the detected state may not hold with minimum-length devices.
      - high
@@ -49,7 +50,9 @@ says so.
      - The model's closed-form envelope is not the model's own response to a damped sine.
      - high
      - Fit the model's parameters to its own bisected response.
-     - Not yet: comes with the model.
+     - The fit's tests (known parameters recovered within 2 % from data the equations made,
+       scaled and swapped data, the VSS term's sign and delay); model_agree, with the SV
+       model bisected in Icarus at 20, 60 and 200 MHz.
    * - R6
      - The flag rides on a ringing VDD; a fixed threshold reads false falls.
      - medium
@@ -72,8 +75,9 @@ says so.
    * - R9
      - CI was budgeted at 50 transients instead of about 300.
      - medium
-     - Coarse time steps with fine steps only around events; runs in parallel.
-     - The CI log.
+     - Coarse time steps with fine steps only around events; runs in parallel; the model
+       bench ages the cell once and starts its core trials from the aged levels.
+     - The CI log, which prints each bench's wall time.
    * - S1
      - A trip cleared by the next rearm was not counted, and a cell that tripped by itself
        during the idle time passed the delay row with a negative delay.
@@ -104,8 +108,8 @@ says so.
      - medium
      - Recovery after a detected event goes through rst_n, which reruns the search; rearm is
        for a flag cleared without a supply upset.
-     - Stated in the interface; the corrupted-register test comes with the logic bench
-       (pending).
+     - Stated in the interface; the logic bench corrupts the code and state registers (x and
+       arbitrary values) and recovers through rst_n (logic_bench, logic_reset).
    * - S6
      - Standby was measured at 1.62 V after a ramp that turns MP4 off harder.
      - medium
@@ -120,8 +124,8 @@ says so.
    * - C2
      - Steps of 10 ns through the bursts made false trips and hid trips.
      - high
-     - Breakpoints every 0.25 ns through each burst from a pulse source on a dummy node; a coarse step elsewhere.
-     - Each bench repeated once at half its steps (design notes).
+     - Breakpoints every 0.25 ns through each burst from a pulse source on a dummy node; a coarse step elsewhere. The first pulse had zero width, which gives ngspice no breakpoints after its first period; it now has a width (design notes).
+     - Each bench repeated once at half its steps after that repair (design notes).
    * - C3
      - A cell found tripped before its burst was read as a miss.
      - high
@@ -196,7 +200,8 @@ says so.
      - Swapped leg weights do not move the model at tt.
      - medium
      - The model's planted fault changes the bare cell.
-     - Not yet: comes with the model bench (pending).
+     - The planted fault hold_length (MN2 drawn and netlisted 0.5 um long instead of 8 um),
+       caught by the model bench's row core_catch_60; the bench prints its fitted parameters.
    * - W1
      - The delay budget assumed a trip on the first peak.
      - high
@@ -220,5 +225,5 @@ says so.
    * - W5
      - The CI budget rested on an unqualified coarse step.
      - high
-     - The armed cell held 2 ms at every corner with steps of 2, 20, 100 and 500 ns; 500 ns agreed within 0.1 mV.
-     - The qualification in the design notes; the CI log.
+     - The armed cell held 2 ms at every corner with steps of 2, 20, 100 and 500 ns; 500 ns agreed within 0.1 mV. The model bench ages the cell once and starts its core trials from the aged node levels.
+     - The qualification in the design notes; the aged start against a straight run at 60 MHz (design notes); the CI log.

@@ -86,7 +86,7 @@ class Threshold:
         return f"{name} {self.relation} {self.value:.5g} ({side} the bracket)"
 
 
-# ---------------------------------------------------------------- deck
+# deck
 
 def deck_with(text, amp, pol):
     """The deck text with its one `.param amp= pol=` line set to amp and pol."""
@@ -105,7 +105,7 @@ def first_peak_time(f, theta):
     return math.atan(2 * math.pi * f / theta) / (2 * math.pi * f)
 
 
-# ---------------------------------------------------------------- raw files
+# raw files
 
 def raw_layout(path):
     """Walk the raw file's plots from their headers; check the binary data sizes add up to the file.
@@ -191,7 +191,7 @@ def read_raw(path, vectors=VECTORS):
     return data
 
 
-# ---------------------------------------------------------------- judging
+# judging
 
 def flag_margin(data):
     """2 v(flag_n) - v(vdd_pin) - v(vss_pin): the flag is low where this is negative."""
@@ -231,7 +231,7 @@ def judge(data, tb, tp, min_rail=0.5):
     return armed_before, tripped, delay_ns
 
 
-# ---------------------------------------------------------------- one trial
+# one trial
 
 def simulate(deck, amp, pol, folder, settings):
     """Run one trial in its own folder and judge it. Raises BisectError on any failure."""
@@ -280,7 +280,7 @@ def tail(text, lines=15):
     return "\n".join(text.strip().splitlines()[-lines:])
 
 
-# ---------------------------------------------------------------- bisection
+# bisection
 
 def trips(trial):
     return trial.tripped
@@ -343,7 +343,7 @@ def raise_first(futures):
         raise errors[0]
 
 
-# ---------------------------------------------------------------- worst of several
+# worst of several
 
 def worst_key(threshold):
     # open above the bracket (value unknown, maybe far above) ranks above any found value
@@ -406,7 +406,7 @@ def worst_main(argv):
     return 0
 
 
-# ---------------------------------------------------------------- CLI
+# CLI
 
 def parse_args(argv):
     parser = argparse.ArgumentParser(prog="bisect.py", description=__doc__.split("\n")[0])

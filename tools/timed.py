@@ -7,10 +7,13 @@ from pathlib import Path
 
 
 def bench_times(root):
+    """(bench, run, seconds) of every deck run (run.sp to run.log) and command run (its command line to its log)."""
     rows = []
-    for log in sorted(root.glob("**/spec/*/*/run.log")):
-        start = (log.parent / "run.sp").stat().st_mtime
-        rows.append((log.parent.parent.name, log.parent.name, log.stat().st_mtime - start))
+    for pattern, first in (("run.log", "run.sp"), ("command.log", "command.log.cmd")):
+        for log in sorted(root.glob(f"**/spec/*/*/{pattern}")):
+            start = log.parent / first
+            if start.exists():
+                rows.append((log.parent.parent.name, log.parent.name, log.stat().st_mtime - start.stat().st_mtime))
     return rows
 
 

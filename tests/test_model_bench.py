@@ -1,0 +1,66 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model_bench"
+TOP = (ROOT / "spice" / "tripwire.spice").read_text()
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "tools" / "model_bench.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def test_state_nodes_known_netlist():
+    nodes = bench.state_nodes((CASES / "cells.spice").read_text(), TOP)
+    assert nodes == ["xdut.a", "xdut.b", "xdut.c", "xdut.d",
+                     "xdut.xcore.n1_0", "xdut.xflag.x", "xdut.xreset.rstb"]
+
+
+def test_state_nodes_missing_leaf_fails():
+    with pytest.raises(bench.BenchError, match="no subcircuit tw_reset"):
+        bench.state_nodes((CASES / "no_reset.spice").read_text(), TOP)
+
+
+def test_state_nodes_unknown_device_fails():
+    netlist = ".subckt tw_core VDD VSS A B C D T0 T1 T2 T3\nq1 a b c npn\n.ends\n"
+    with pytest.raises(bench.BenchError, match="no rule"):
+        bench.state_nodes(netlist, ".subckt tripwire VDD VSS\nxcore VDD VSS A B C D 0 0 0 0 tw_core\n.ends\n")
+
+
+def test_error_pct_worst_either_order():
+    core = {(20e6, 1): 1.0, (20e6, -1): 2.0}
+    assert bench.error_pct({(20e6, 1): 1.1, (20e6, -1): 2.0}, core) == pytest.approx(10.0)
+    assert bench.error_pct({(20e6, 1): 1.0, (20e6, -1): 2.2}, core) == pytest.approx(10.0)
+    assert bench.error_pct({(20e6, 1): 0.5, (20e6, -1): 2.1}, core) == pytest.approx(50.0)
+    assert bench.error_pct({(20e6, 1): 2.0, (20e6, -1): 1.0}, core) == pytest.approx(100.0)
+
+
+def test_error_pct_points_must_match():
+    with pytest.raises(bench.BenchError):
+        bench.error_pct({(20e6, 1): 1.0}, {(60e6, 1): 1.0})
+    with pytest.raises(bench.BenchError):
+        bench.error_pct({}, {})
+
+
+def test_set_params_needs_one_line():
+    text = ".param f=60e6 th=1e7 tb=150n\n.param code=0\n"
+    assert ".param f=1e+07 th=1e7 tb=150n" in bench.set_params(text, f="1e+07")
+    with pytest.raises(bench.BenchError):
+        bench.set_params(text, amp="1")
+
+
+def test_core_deck_sets_frequency_code_and_levels():
+    deck = bench.core_deck(40e6, 5, {"xdut.a": 1.31, "xdut.d": 0.3}, "h.spice", "n.spice", "/kit")
+    assert ".param f=4e+07 th=1e7" in deck
+    assert ".param code=5" in deck
+    assert ".ic v(xdut.a)=1.31" in deck and ".ic v(xdut.d)=0.3" in deck
+    assert deck.splitlines()[1] == ".include h.spice"
+    assert deck.rstrip().endswith(".end")
+
+
+def test_views_of_marks_extracted_cells_only():
+    text = "* The cells of bench model\n* tw_core, extracted by Magic\n.subckt tw_core A\n.ends\n* tw_reset\n"
+    assert bench.views_of(text) == {"tw_core": "extracted"}
+    assert bench.views_of((CASES / "cells.spice").read_text()) == {}

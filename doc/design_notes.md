@@ -123,15 +123,76 @@ rerun on the final sizes.
 
 ## Half steps
 
-Each bench was run once at tt with every step halved (0.125 ns breakpoints through the bursts and
-a 250 ns maximum step), from the run folders of `signoff sim signoff/tripwire.toml BENCH --corner
-tt --samples 0` with the extracted core, against the same runs at the committed steps:
+Each bench was run once at tt with every step halved (breakpoints every 0.125 ns through the
+bursts and a 250 ns maximum step), by `signoff sim` with the extracted core and no mismatch
+samples, against the same runs at the committed steps (breakpoints every 0.25 ns, 500 ns). Both
+sets ran after the breakpoint repair below.
 
 | bench | committed steps | half steps |
 |---|---|---|
-| ring, 1.5 V, + / - | delay_ns 15.312 / 7.122 | 15.313 / 7.122 |
+| ring, 1.5 V, + / - | delay_ns 15.314 / 7.124 | 15.315 / 7.124 |
 | quiet | no trips, settle 62.4 cycles, idd_na 46.355, control caught | no trips, 62.4, 46.357, caught |
-| rearm | high_ns 0, drops 0, powerup_frac 1 | high_ns 0, drops 0 |
+| rearm | high_ns 0, drops 0, powerup_frac 1 | high_ns 0, drops 0, powerup_frac 1 |
+
+Wall times on a shared machine: ring 149 s and 190 to 197 s, quiet 242 s and 254 s, rearm 238 s
+and 267 s.
+
+## Breakpoints of a zero-width pulse
+
+The fine steps through each burst come from a pulse source on a dummy node, whose corners are
+breakpoints. The benches first used `pulse(0 1 TD 0.25n 0.25n 0 0.5n N)`, a pulse of zero width.
+ngspice honours the breakpoints of its first period only: on an RC test deck the steps through a
+60 MHz burst were 1.7 to 3.2 ns, set by the truncation-error control, and every run before this
+note had no 0.25 ns steps through its bursts. The half-step runs made before the repair carried the
+same fault, so they compared two runs of equal steps; the table above was made after it. The benches now use `pulse(0 1 TD 0.25n 0.25n 0.25n
+1n N)`, whose corners fall every 0.25 ns; on the same test deck the largest step through the
+burst is 0.13 ns. Each breakpoint restarts the step at a tenth of the interval, so a burst costs
+about 18 points a nanosecond.
+
+ring at tt, 1.5 V, extracted core (`signoff sim signoff/tripwire.toml ring --corner tt --at
+amp=1.5`): delay_ns 15.314 (+) and 7.124 (-) with the working breakpoints, against 15.31 and 7.12
+without them, and 15.315 and 7.124 with breakpoints every 0.125 ns and a 250 ns maximum step.
+`make codemap` (schematic) was run again after the repair: every threshold at code 0 came out as
+before, and of those at code 15 only ss_cold's negative one moved, from 1.252 to 1.277 V.
+
+The model bench's core trials last 650 ns, so they use a 0.25 ns maximum step throughout instead.
+One trial at 100 MHz, 1.35 V, took 2,762 points and 3.4 s of analysis that way, against 10,581
+points and 13.1 s with breakpoints every 0.25 ns, and neither tripped (B's peak 0.7135 V against
+0.7145 V).
+
+## Aged start of the model bench
+
+The model bench runs the search and a 1 ms age once (bench/model_age.sp, about 150 s of the
+whole circuit), and starts each core trial (bench/model_core.sp, 650 ns) from the node levels of
+the analog top at the end of that age, set by `.ic`. The aged start was checked once against the
+straight run, the age deck itself with a 60 MHz burst at its end, at tt with the extracted core.
+The aged start put the threshold between 1.3825 and 1.3965 V for both polarities; the straight
+run at 1.3825 V did not trip, and at 1.3965 V it tripped with delays of 15.79 ns (+) and 7.59 ns
+(-), against 15.78 and 7.59 ns from the aged start.
+
+## The model bench's planted fault
+
+The fault that must move a figure of the model bench changes the bare cell, since tt keeps code
+0. Three slips of one length were tried on copies of the project, each through `signoff sim
+signoff/tripwire.toml model --corner tt` with the core drawn and extracted from the patched
+layout. Against the clean cell (core_60mhz_v 1.393 V, err_pct 6.1):
+
+| slip | core_60mhz_v (V) | err_pct | vth_pos_v, vth_neg_v, tau_neg_ns, k_vss |
+|---|---|---|---|
+| none | 1.393 | 6.1 | 1.69, 1.66, 43.4, 0.92 |
+| MN3 at 0.8 um, not 8 um | 1.411 | 5.6 | 1.73, 1.64, 41.9, 0.97 |
+| MN2 at 0.8 um, not 8 um | 1.514 | 6.5 | 1.86, 1.76, 71.1, 1.17 |
+| MN2 at 0.5 um, not 8 um | 1.667 | 10.1 | 1.83, 2.42, 101, 1.19 (tau_pos_ns 13.4) |
+
+MN3 barely matters at tt. MN2 at 0.8 um crosses the row's 1.5 V by under 1 %, so the planted
+fault is MN2 at 0.5 um, the length of the leg switches, which core_catch_60 misses by 11 %.
+
+## A co-simulator that did not load
+
+In the first fault trials the copy of the project had no build/logic/tw_search.vvp. ngspice
+printed only a warning (mismatched XSPICE/co-simulator input counts: 4/0), ran the whole
+circuit with the search logic dead, and the cell was never reset. The model bench now checks
+that the logic is built and fails on that warning.
 
 ## Bench schedule
 
