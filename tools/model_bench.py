@@ -40,7 +40,7 @@ POLARITIES = (1, -1)
 BRACKET = (0.3, 4.0)
 RESOLUTION = 0.005
 MODEL_RESOLUTION = 1e-3
-JOBS = 4
+JOBS = 7
 
 INCLUDE_ROOT = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
@@ -487,7 +487,9 @@ def bench(args):
     log("SV model bisections")
     binary = build_model(work, params, code)
     checks = [(f_hz, pol) for f_hz in CHECK_F for pol in POLARITIES]
-    model = {(f_hz, pol): model_threshold(binary, f_hz, pol) for f_hz in CHECK_F + args.extra for pol in POLARITIES}
+    keys = [(f_hz, pol) for f_hz in CHECK_F + args.extra for pol in POLARITIES]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        model = dict(zip(keys, pool.map(lambda key: model_threshold(binary, *key), keys)))
     for (f_hz, pol), value in sorted(model.items()):
         print(f"model_{f_hz / 1e6:g}mhz_{'pos' if pol > 0 else 'neg'}_v = {value:.4g}")
     print(f"err_pct = {error_pct({key: model[key] for key in checks}, {key: core[key] for key in checks}):.3g}")
