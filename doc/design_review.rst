@@ -39,7 +39,8 @@ says so.
      - high
      - Arming age defined; ring runs 1 ms after the search with the clock stopped, quiet places
        each 250 mV burst 100 ns after a release.
-     - ring and quiet, both printing v(A) and v(D). The age sweep make target is not built yet.
+     - ring and quiet, both printing v(A) and v(D); `make age-sweep` (design notes: 1.414,
+       1.414 and 1.393 V at 60 MHz, 100 ns, 10 us and 1 ms after the search at tt).
    * - R4
      - Standby is set by the armed node levels: MN1 and MP4 sit near threshold.
      - high

@@ -6,7 +6,9 @@ ringing on VDD or VSS, such as the upsets that a system-level ESD zap couples on
 a sticky active-low flag. A start-up search in SystemVerilog trims the dual-latch cell by adding
 binary legs until the cell fails to hold its armed state, and then backs off two codes; the
 processor reads the flag and re-arms the detector. The core with its legs is drawn in Magic and
-is simulated extracted in the whole circuit.
+is simulated extracted in the whole circuit. A real-number SystemVerilog model, fitted in CI from
+core-alone runs, stands in for the analog top in the search logic's own bench, and the search
+logic goes through the kit's stock OpenROAD flow. The reference manual is doc/datasheet.md.
 
 The cell is the dual latch of "Area-Efficient On-Chip Transient Detection Circuit for
 System-Level ESD Protection Against Transient-Induced Malfunction" (Chen and Ker, IEEE Trans.
@@ -35,6 +37,7 @@ below shows which, and signoff/pending gives the reasons.
 | tw_schmitt | spice/tw_schmitt.spice | VDD VSS IN OUT | inverting Schmitt trigger on B, drives FLAG_N |
 | tripwire | spice/tripwire.spice | VDD VSS RST T0 T1 T2 T3 FLAG_N | analog top, wires only |
 | tw_search | rtl/tw_search.sv | clk rst_n rearm flag_n, det_rst code[3:0] done event_n | start-up search and rearm |
+| tw_model | model/tw_model.sv | real vdd vss, rst code[3:0], flag_n | real-number model of the analog top: a high-pass state on vdd - k vss, a threshold and a time constant for each sign, trimmed thresholds, a hold failure at high codes, sticky flag |
 
 ## Interface of the search
 
@@ -60,15 +63,18 @@ rst_n rises, and no failure 62, the worst case.
 
 ## Results
 
-The table is spec/table.md of `make test`, run by .ci/run on a clean clone (signoff 1.6c). The
-core is simulated extracted from its layout, and the reset unit, the Schmitt trigger and the kit
-buffers as schematic transistors, with the search logic in Icarus through ngspice's d_cosim.
-The status column is signoff's own wording.
-"Not measured" means that at least one run printed no figure for the row. For the catch rows
-that happens where the cell was armed before its burst (armed_before 1) but held no trip at the
-end, and for the rearm rows where the trip burst left no held trip to rearm. The same run gave
-`signoff run signoff/tw_core.toml` SIGNOFF PASS: DRC, LVS and the core row on the extracted core,
-1,968 um2, and both planted faults caught.
+The table is spec/table.md of `make test` (signoff 1.6c), run in the work tree on 2026-12-23
+with the commit that adds the model bench; the clean-clone run of .ci/run gave the same
+verdicts. The core is simulated extracted from its layout, and the reset unit, the Schmitt
+trigger and the kit buffers as schematic transistors, with the search logic in Icarus through
+ngspice's d_cosim. signoff words the status of every row with a transistor block in it as "on
+the schematic"; the model bench's rows (model_agree, core_catch_60) ran with the core extracted
+too. The logic rows come from Icarus and the OpenROAD flow. "Not measured" means that at least
+one run printed no figure for the row: for the catch rows, a cell that was armed before its
+burst (armed_before 1) and held no trip at the end; for the rearm rows, a trip burst that left no
+held trip to rearm. The same run gave `signoff run signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS
+and the core row on the extracted core, 1,968 um2, both planted faults caught) and SIGNOFF OPEN
+for signoff/tripwire.toml, whose two planted faults were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,16 +91,17 @@ end, and for the rearm rows where the trip burst left no held trip to rearm. The
 | A power-up ramp comes up re-armed: flag over VDD after the search | at least 0.9 | 1 |  | sf_hot | 1 | 1 | met on the schematic |
 | Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 46.355 | nA | tt | 46.355 | 46.355 | met on the schematic |
 | Stretch: standby current at 125 C, fast corner | at most 2000 | 12522 | nA | ff_hot | 12522 | 12522 | missed on the schematic (stretch) |
-| Model against transistors at typical, with the code the search found: minimum detected amplitude at 20, 60 and 200 MHz, worst error | at most 15 |  | % |  |  |  | not measured |
-| Search logic: failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Search logic: unknown outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Search logic through the kit's stock OpenROAD flow: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| Search logic: worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Search logic: worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model against transistors at typical, with the code the search found: minimum detected amplitude at 20, 60 and 200 MHz, worst error | at most 15 | 6.1 | % | tt | 6.1 | 6.1 | met on the schematic |
+| Search logic: failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Search logic: unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Search logic through the kit's stock OpenROAD flow: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Search logic: worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 2.4784 | ns | tt | 2.4784 | 2.4784 | met |
+| Search logic: worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.104 | ns | tt | 0.104 | 0.104 | met |
 | Schmitt trigger rising threshold below B's tripped level at every corner | at most 0.65 | 0.56799 | V | fs_cold | 0.39458 | 0.56799 | met on the schematic |
 | Schmitt trigger falling threshold above the noise on an armed B | at least 0.15 | 0.25147 | V | ss_cold | 0.25147 | 0.46315 | met on the schematic |
 | No trip while idle after the ramp, rearmed at the corner supply | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The cell kept quiet still catches a 1.5 V control burst after its standby window, every corner | at least 1 | 0 |  | ss_cold | 0 | 1 | missed on the schematic |
+| Core alone, aged, kept code, typical: minimum detected amplitude at 60 MHz, worse polarity, within the 1.5 V of catch_all | at most 1.5 | 1.393 | V | tt | 1.393 | 1.393 | met on the schematic |
 | The cell kept quiet still catches a 1.5 V control burst in 10 fixed-seed mismatch samples | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 
 Catch delays from the same run, in ns (first peak to the flag's last fall; 0 where the flag was
@@ -104,20 +111,23 @@ already low at the first peak). A dash is a burst that left no held trip. Every 
 | corner | 1.0 V + | 1.0 V - | 1.5 V + | 1.5 V - |
 |---|---|---|---|---|
 | tt | - | - | 15.3 | 7.1 |
-| ss_cold | | | 0 | - |
+| ss_cold | | | - | - |
 | ff_hot | | | 0 | 6.5 |
 | sf_hot | | | 0 | 6.3 |
 | fs_cold | | | - | - |
 
-The code map (doc/codemap.md) gives the thresholds before and after calibration at every
-corner. The rows that are not met, and the parts not built yet, stand in signoff/pending with
-their reasons; CI prints that list after every run.
+The model bench at tt (extracted core, code 0) fitted vth_pos 1.69 V, vth_neg 1.66 V, tau_pos
+2000 ns (its upper bound), tau_neg 43.4 ns and k 0.92, and the SV model's thresholds at 20, 60
+and 200 MHz lie within 6.1 % of the core's. The code map (doc/codemap.md) gives the thresholds
+before and after calibration at every corner. The rows that are not met, and the parts not
+built yet, stand in signoff/pending with their reasons; CI prints that list after every run.
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim and the ivlng shim, Icarus Verilog, Magic with the
-kit's device generators, Python 3 with pytest, NumPy and spicelib, GNU make, and `signoff`, the
-project's tested sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS
+kit's device generators, the OpenROAD flow scripts with OpenROAD and Yosys (read_slang) at
+$FLOW_HOME, Python 3 with pytest, NumPy, SciPy and spicelib (matplotlib and KLayout's Python
+module for the plots only), GNU make, and `signoff`, the project's tested sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 ## Commands
@@ -128,9 +138,15 @@ is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 | `make test` | what CI runs: the pytest cases, then `signoff run` whole on signoff/tw_core.toml and signoff/tripwire.toml, then the pending list |
 | `make layout` | draws the core (build/layout/tw_core.gds) from layout/tw_core.tcl |
 | `make codemap` | the code map at every corner into doc/codemap.md (tens of minutes, not in CI) |
+| `make logic-bench` | the search logic's self-checking bench around the model, in Icarus |
+| `make flow` | the search logic through the stock OpenROAD flow (sky130hd, slow and fast corners), printing violations and slack |
+| `make age-sweep` | the core's 60 MHz threshold at arming ages of 100 ns, 10 us and 1 ms after the search, at tt (not in CI) |
+| `make datasheet-record` | the model bench at tt with more frequencies, recorded in doc/data/model_tt.json (not in CI) |
+| `make plots` | the datasheet's threshold plot and the layout picture from the recorded runs |
 
 ## Documents
 
+- doc/datasheet.md: the reference manual of the IP (pins, interface, conditions, results).
 - doc/design_review.rst: the review findings of the architecture and what covers each.
 - doc/design_notes.md: design failures met, with cause and fix, the coarse-step qualification, the half-step check and the crossings.
 - doc/attempts/: the recorded attempts on rows that are still unmet.

@@ -152,6 +152,11 @@ about 18 points a nanosecond.
 ring at tt, 1.5 V, extracted core (`signoff sim signoff/tripwire.toml ring --corner tt --at
 amp=1.5`): delay_ns 15.314 (+) and 7.124 (-) with the working breakpoints, against 15.31 and 7.12
 without them, and 15.315 and 7.124 with breakpoints every 0.125 ns and a 250 ns maximum step.
+The whole sign-off run after the repair (`make test` in the work tree, extracted core) gave
+the same delays at tt, ff_hot and sf_hot as before it, but at ss_cold the positive 1.5 V burst
+now flips the cell and lets it fall back (trips 1, flag high at the end), where the run before
+the repair had reported a catch at 0 ns. That catch was made by the coarse steps, and catch_all
+is now missed at ss_cold in both polarities.
 `make codemap` (schematic) was run again after the repair: every threshold at code 0 came out as
 before, and of those at code 15 only ss_cold's negative one moved, from 1.252 to 1.277 V.
 
@@ -193,6 +198,24 @@ In the first fault trials the copy of the project had no build/logic/tw_search.v
 printed only a warning (mismatched XSPICE/co-simulator input counts: 4/0), ran the whole
 circuit with the search logic dead, and the cell was never reset. The model bench now checks
 that the logic is built and fails on that warning.
+
+## Arming age at tt
+
+`make age-sweep` runs the model bench's search once with the whole run kept, takes the node levels
+of the analog top at 100 ns, 10 us and 1 ms after done rises, and bisects the core at 60 MHz from
+each (tt, extracted core, code 0, resolution 0.5 %; `signoff sim signoff/tripwire.toml model
+--corner tt` with MODEL_BENCH_AGES_US set):
+
+| age after done | A (V) | D (V) | threshold + / - (V) |
+|---|---|---|---|
+| 0.14 us | 1.655 | 0.273 | 1.414 / 1.411 |
+| 10 us | 1.636 | 0.275 | 1.414 / 1.411 |
+| 1 ms | 1.312 | 0.318 | 1.393 / 1.393 |
+
+A falls by 0.34 V over the first millisecond and D rises by 45 mV, and the threshold falls by
+1.5 %. On this cell the aged state is the slightly more sensitive one, unlike the study's cell,
+so the catch rows judged 1 ms after the search sit 1.5 % below the threshold right after it.
+The first sample is the first time point 100 ns or more after done, 138 ns.
 
 ## Bench schedule
 

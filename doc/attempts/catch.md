@@ -80,7 +80,9 @@ the bare cell catch lower at tt lost the armed state at ff_hot or the reset at s
 stays unmet with this figure.
 
 catch_all: met at tt, ff_hot and sf_hot in the whole circuit with the extracted core; missed at
-fs_cold (threshold between 1.5 and 1.6 V extracted) and, for negative polarity, at ss_cold.
+fs_cold (threshold between 1.5 and 1.6 V extracted) and at ss_cold in both polarities. The
+positive catch at ss_cold that earlier runs reported went away once the benches' breakpoints
+worked (design notes, breakpoints of a zero-width pulse).
 
 ## Next
 

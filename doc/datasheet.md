@@ -1,0 +1,198 @@
+# godwit-tripwire datasheet
+
+godwit-tripwire is a supply-transient detector for SKY130 that sits on the rail it watches. Fast
+ringing on VDD or VSS, such as the upset that a system-level ESD zap couples onto a board, trips
+a dual-latch cell, and the trip is held as a sticky active-low flag until the processor re-arms
+the detector. A start-up search in the companion logic trims the cell with a 4-bit code: it adds
+binary legs until the cell no longer holds its armed state, then backs off two codes. The cell is
+the dual latch of "Area-Efficient On-Chip Transient Detection Circuit for System-Level ESD
+Protection Against Transient-Induced Malfunction" (Chen and Ker, IEEE Trans. Device and Materials
+Reliability, 2019), section II, built from nfet_01v8 and pfet_01v8 only, with no resistor or
+coupling capacitor.
+
+Every figure below names the run that made it and whether it comes from the model, the schematic
+or the extracted layout. In the whole-circuit runs the core is extracted from its layout, and the
+reset unit, the Schmitt trigger and the kit buffers are schematic transistors.
+
+## Operation
+
+When the supply is up, the processor releases rst_n with the 100 kHz search clock running. The
+search clears the cell with a four-cycle reset, steps the code from 0 to 15 with a one-cycle reset
+and a hold window at each code, and keeps the first failing code less two, or code 0 if no code
+fails. It then clears the cell again, applies the kept code and raises done. The clock may stop
+once done is high.
+
+While armed, node B of the cell is held at VSS and FLAG_N is high. Ringing on VDD lifts node D
+through the wide p devices, MN1 pulls B up, and the cell regenerates into its detected state. The
+Schmitt trigger on B then pulls FLAG_N low, and it stays low until the next reset. The processor
+sees the event on event_n, re-runs its own reset procedure and pulses rearm, which clears the cell
+with a four-cycle reset and reapplies the kept code. A recovery after a supply upset goes through
+rst_n, which reruns the search, because the kept code is held in flip-flops on the watched rail.
+
+## Pins
+
+Analog top (tripwire):
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | watched supply, 1.62 to 1.98 V |
+| VSS | supply | watched ground |
+| RST | in | reset of the cell, active high, from det_rst through a kit buffer (sky130_fd_sc_hd__buf_8) |
+| T0 to T3 | in | trim code, T0 the least significant bit, from code[3:0] through kit buffers (sky130_fd_sc_hd__buf_2) |
+| FLAG_N | out | detector flag, low after a trip; drives one kit buffer input and 20 fF |
+
+Search logic (tw_search):
+
+| signal | direction | function |
+|---|---|---|
+| clk | in | search clock, 100 kHz; it may stop once done is high and must run for a rearm |
+| rst_n | in | active-low reset, synchronised by two flip-flops; its release starts the search |
+| rearm | in | rising edge after done: one clearing reset and the kept code again; ignored during the search |
+| flag_n | in | FLAG_N through a kit buffer, synchronised by two flip-flops |
+| det_rst | out | to RST: four cycles for a clearing reset, one cycle for a search step |
+| code[3:0] | out | to T0 to T3: 0 while det_rst is high and for half a cycle after each release, then the step's or the kept code, changed on the falling clock edge |
+| done | out | high from the falling edge that applies the kept code until rst_n falls |
+| event_n | out | the processor's flag: flag_n once done is high, high before; combinational, so it works with the clock stopped |
+
+## Search timing
+
+| item | value |
+|---|---|
+| clock | 100 kHz (10 us) |
+| clearing reset (first, final, rearm) | det_rst high for 4 cycles at code 0 |
+| search step | det_rst high for 1 cycle at code 0, the code half a cycle after release, sampled 1.5 cycles later |
+| first failure at code k | done after 17 + 3k rising clock edges from rst_n |
+| no failing code | done after 62 rising clock edges (the worst case; the limit is 64) |
+| rearm | the kept code is back 70 us after a rearm that rises between two clock edges |
+
+## Operating conditions
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| VDD | 1.62 | 1.98 | V |
+| temperature | -40 | 125 | C |
+| search clock | 100 | 100 | kHz |
+
+The corners of the sign-off runs are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V,
+125 C), sf_hot (1.62 V, 125 C) and fs_cold (1.98 V, -40 C). Ringing is specified as a damped sine
+of 60 MHz and 1e7 /s on VDD, with a quarter of it 10 ns later on VSS, through 1 ohm and 1 nH; the
+amplitude is the first peak on VDD.
+
+## Results
+
+The table summarises `signoff run signoff/tripwire.toml` as run by `make test` in the work tree on
+2026-12-23 (signoff 1.6c, SIGNOFF OPEN), with the core extracted from its layout and the other
+blocks as schematic transistors. A row marked not met stands in signoff/pending with its reason.
+
+| row | limit | result | where | from | status |
+|---|---|---|---|---|---|
+| catch_typ: 1.0 V caught within 20 ns, tt | 20 ns | no trip at 1.0 V, either polarity | tt | extracted core | not met |
+| catch_all: 1.5 V caught within 30 ns, every corner | 30 ns | 15.3 ns (+), 7.1 ns (-) at tt; 0 and 6.5 ns at ff_hot; 0 and 6.3 ns at sf_hot; no held trip at ss_cold and fs_cold | every corner | extracted core | not met |
+| no_trip_ring: 250 mV, both polarities | 0 trips | 0 | every corner | extracted core | met |
+| no_trip_ramp: 10 us ramp, 1.62 to 1.98 V | 0 trips | 0 | every corner | extracted core | met |
+| no_trip_ring_mc, no_trip_ramp_mc | 0 trips | 0 in each of 10 samples | tt | extracted core | met |
+| settle, settle_mc | 64 cycles | 62.4 (23.4 at ff_hot) | every corner, 10 samples | extracted core | met |
+| rearm: flag high within 50 ns of release | 50 ns | 0 ns at tt, ff_hot, sf_hot; no held trip to rearm at ss_cold, fs_cold | every corner | extracted core | not met |
+| rearm_hold: no drop after a rearm | 0 | 0 at tt, ff_hot, sf_hot; as rearm elsewhere | every corner | extracted core | not met |
+| powerup: flag over VDD after the search | 0.9 | 1 | every corner | extracted core | met |
+| standby: 1.8 V, 27 C | 100 nA | 46.4 nA | tt | extracted core | met |
+| standby_hot (stretch) | 2 uA | 12.5 uA | ff_hot | extracted core | not met, stretch |
+| model_agree: 20, 60, 200 MHz | 15 % | 6.1 % | tt | model against extracted core | met |
+| logic_bench: failures | 0 | 0 | | Icarus | met |
+| logic_reset: unknown outputs | 0 | 0 | | Icarus | met |
+| flow_route: routing and antenna violations | 0 | 0 | slow, fast | OpenROAD flow | met |
+| flow_setup: worst setup slack, 5 % derate | 0 ns | 2.48 ns | slow, fast | OpenROAD flow | met |
+| flow_hold: worst hold slack, 5 % derate | 0 ns | 0.104 ns | slow, fast | OpenROAD flow | met |
+
+The design's own rows in the same run: the Schmitt trigger's rising threshold is at most 0.568 V
+(fs_cold, against 0.65 V) and its falling threshold at least 0.251 V (ss_cold, against 0.15 V);
+no trip while idle after the ramp at any corner; the 1.5 V control burst after the standby window
+is caught at tt, ff_hot and sf_hot and in every mismatch sample, but not at ss_cold and fs_cold
+(control_catch, not met); the core alone catches at 60 MHz from 1.393 V at tt (core_catch_60,
+within 1.5 V).
+
+## Threshold before and after calibration
+
+The minimum detected amplitude is the lowest first peak of the specified 60 MHz ringing that
+leaves the flag low, bisected to 2 % by tools/bisect.py, 1 ms after the clearing reset. Before
+calibration is code 0, the bare cell; after calibration is the code the search keeps. The figures
+come from `make codemap` (doc/codemap.md, 2026-12-23 06:51 UTC), which runs the schematic netlists
+of all three blocks. Every corner keeps code 0, so the two columns agree. At ff_hot the first
+failing code is 2, and at the other corners no code fails its hold window, so the search keeps
+the bare cell (the specification's rule).
+
+| corner | first failing code | kept code | before, + / - (V) | after, + / - (V) | code 15, + / - (V) |
+|---|---|---|---|---|---|
+| tt | none | 0 | 1.302 / 1.302 | 1.302 / 1.302 | 1.137 / 1.159 |
+| ss_cold | none | 0 | 1.380 / 1.407 | 1.380 / 1.407 | 1.277 / 1.277 |
+| ff_hot | 2 | 0 | 1.072 / 1.072 | 1.072 / 1.072 | not armed |
+| sf_hot | none | 0 | 1.012 / 1.031 | 1.012 / 1.031 | not armed |
+| fs_cold | none | 0 | 1.463 / 1.463 | 1.463 / 1.463 | 1.327 / 1.327 |
+
+With the core extracted, the threshold at tt is higher: 1.393 V (+) and 1.389 V (-) at 60 MHz in
+the model bench of the sign-off run above. The wiring capacitance of the drawn core, 29 to 36 fF
+on each cell node, takes that margin. Right after the search the threshold is 1.5 % higher than
+1 ms later: 1.414 V (+) and 1.411 V (-) 100 ns after done at tt, extracted (`make age-sweep`).
+
+## Threshold against damping frequency
+
+![threshold against damping frequency](plots/threshold.png)
+
+The plot is made by tools/datasheet_plots.py (`make plots`) from doc/data/model_tt.json, the
+record of `make datasheet-record`: the model bench at tt with the core extracted, code 0 and a
+1 ms arming age, run on 2026-12-23 with six frequencies more than CI's. The dots are the core's
+minimum detected amplitudes, bisected to 0.5 % with the whole analog top started from its aged
+node levels. The lines are the model's equations with the parameters fitted at 10, 40, 100 and
+300 MHz, and the crosses are the SV model bisected in Icarus.
+
+The threshold is lowest near 50 MHz and again near 150 and 250 MHz. The quarter-amplitude ringing
+on VSS arrives 10 ns after that on VDD, so it adds to the disturbance where 10 ns is half a period
+and takes from it where it is a whole one. The model predicted the dips at 150 and 250 MHz from
+the points at 10, 40, 100 and 300 MHz, and the core, run there afterwards, shows them (1.372 to
+1.383 V).
+
+The model (model/tw_model.sv) takes u = vdd - k vss and a high-pass state x with dx/dt = du/dt -
+x/tau, where tau is tau_pos while x is not negative and tau_neg while it is; the cell trips when x
+passes vth_pos or falls past -vth_neg, and each threshold shrinks by TRIM_STEP (0.8 %) a code.
+Fitted at tt (same record):
+
+| parameter | value |
+|---|---|
+| vth_pos | 1.69 V |
+| vth_neg | 1.66 V |
+| tau_pos | 2000 ns, the fit's upper bound: a positive x hardly decays within the 500 ns burst |
+| tau_neg | 43.4 ns |
+| k | 0.92 |
+
+Against the core at 20, 60 and 200 MHz the SV model's worst error is 6.1 % (model_agree, limit
+15 %); over the nine frequencies of the record where both ran it is 7.8 %, at 30 MHz (+).
+TRIM_STEP comes from the code map at tt (code 15 catches 1.137 V against 1.302 V at code 0) and
+is not fitted in CI, because tt keeps code 0.
+
+## Standby and area
+
+Standby is the supply current of the analog blocks with the search finished and its clock
+stopped, averaged over a 100 us window that starts 1 ms after the last rearm applies the kept code (quiet bench, gmin 1e-15, same
+run as the results): 46.4 nA at tt (limit 100 nA). It is set by the settled levels of A and D,
+which bias MN1 and MP4 with their legs just below threshold. At the hot corners leakage takes
+over: 12.5 uA at ff_hot (the stretch limit is 2 uA) and 1.04 uA at sf_hot; at the cold corners
+it is under 0.5 nA.
+
+The core with its legs is drawn in Magic from the kit's device generators and occupies 1,968 um2
+(layout/tw_core.tcl, DRC clean and LVS matched by `signoff run signoff/tw_core.toml`). The reset
+unit and the Schmitt trigger are not drawn.
+
+![drawn core](layout/tw_core.png)
+
+## Limits not met
+
+| row | best figure | cause |
+|---|---|---|
+| catch_typ | the bare cell catches 1.302 V at tt (schematic code map), 1.39 V with the core extracted; no trip at 1.0 V | tt keeps code 0, since no code fails its hold window there, and every bare cell that caught lower lost the armed state at ff_hot or the reset at ss_cold (doc/attempts/catch.md) |
+| catch_all | met at tt, ff_hot and sf_hot; the fs_cold threshold lies between 1.5 and 1.6 V extracted, and at ss_cold the cell flips and falls back | the wiring capacitance of the drawn core takes the margin that the schematic had |
+| control_catch | caught at tt, ff_hot, sf_hot and in every sample | the same 1.5 V threshold at the cold corners |
+| rearm, rearm_hold | 0 ns and no drop at tt, ff_hot and sf_hot | at the cold corners the trip burst leaves no held trip to rearm |
+| standby_hot (stretch) | 12.5 uA at ff_hot | subthreshold leakage of the long-channel cell at 125 C |
+
+Not built yet: catch bursts from the settled armed levels at the cold corners, and a way to rearm
+a cell that a 2 V burst has left with B above VDD at ss_cold (design notes).
