@@ -217,6 +217,25 @@ A falls by 0.34 V over the first millisecond and D rises by 45 mV, and the thres
 so the catch rows judged 1 ms after the search sit 1.5 % below the threshold right after it.
 The first sample is the first time point 100 ns or more after done, 138 ns.
 
+## Logic bench and flow
+
+In Icarus 13, `$deposit` writes 0 where it is given x, so the logic bench corrupts registers by
+plain hierarchical assignment; the enum `state` takes no whole-vector assignment without a cast
+and is written bit by bit. Writing 10 into the reset synchroniser made the search reset itself a
+cycle later and wiped the corruption before rst_n, so the arbitrary-value case keeps it at 11.
+Writing x into it is a falling edge of ready, so the bench writes it first, waits 1 ps, and then
+writes the other registers.
+
+The flow script first checked for $FLOW_HOME/Makefile; with FLOW_HOME unset that is the project's
+own Makefile, and make printed its help. The script now needs a FLOW_HOME that holds
+scripts/flow.sh. Before clock tree synthesis, with ideal clocks and a 0 ns minimum input delay,
+rst_n into the reset synchroniser showed -0.72 ns removal slack at the slow corner; the flow's
+hold repair mends it (0.20 ns slow, 0.11 ns fast after the route), and the constraint stands.
+
+A `.if (amp > 0)` around the fine-step source of the model bench's age deck stopped ngspice with
+"Undefined parameter rrdl" in the kit's resistor models, which the command bench's header
+includes. The age deck keeps its fine steps unconditionally, about 10 s of a run.
+
 ## Bench schedule
 
 The bursts of the quiet bench come 100 ns after a rearm applies the kept code, not 100 ns after
