@@ -51,6 +51,20 @@ age-sweep: logic layout
 	-MODEL_BENCH_AGES_US="0.1 10 1000" signoff sim $(CONFIG) model --corner tt --out build/signoff/age_sweep
 	cat build/signoff/age_sweep/spec/model/tt/age_sweep.json
 
+# catch from the settled armed state against the 1 ms aged one, 60 MHz, cold corners and tt
+SETTLED_CORNERS ?= ss_cold fs_cold tt
+.PHONY: settled-catch
+settled-catch: logic layout
+	for corner in $(SETTLED_CORNERS); do \
+	  rm -rf build/signoff/settled_$$corner; \
+	  MODEL_BENCH_SETTLED=1 signoff sim $(CONFIG) model --corner $$corner --out build/signoff/settled_$$corner \
+	    > build/signoff/settled_$$corner.log 2>&1 & \
+	done; wait
+	# the runs print no row's figure; their records decide
+	for corner in $(SETTLED_CORNERS); do \
+	  echo $$corner; cat build/signoff/settled_$$corner/spec/model/$$corner/settled_catch.json || exit 1; \
+	done
+
 # datasheet record: the model bench at typical with more frequencies for the curve
 DATASHEET_MHZ = 15 30 50 80 150 250
 .PHONY: datasheet-record plots

@@ -97,7 +97,9 @@ says so.
      - At -40 C the 1 ms arming age does not reach the least sensitive state.
      - medium
      - Catch bursts from settled armed levels at each corner.
-     - Not yet: comes with the corner closure (pending).
+     - `make settled-catch` (design notes): from the settled state the core catches at 60 MHz
+       1 to 4 % lower than 1 ms after the search at ss_cold and fs_cold, so the aged
+       judgement is the harder one.
    * - S4
      - The code is never tried at a temperature or supply other than the one it was found at.
      - high

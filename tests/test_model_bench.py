@@ -64,3 +64,9 @@ def test_views_of_marks_extracted_cells_only():
     text = "* The cells of bench model\n* tw_core, extracted by Magic\n.subckt tw_core A\n.ends\n* tw_reset\n"
     assert bench.views_of(text) == {"tw_core": "extracted"}
     assert bench.views_of((CASES / "cells.spice").read_text()) == {}
+
+
+def test_core_deck_settled_start_uses_the_armed_guess():
+    deck = bench.core_deck(60e6, 0, None, "h.spice", "n.spice", "/kit")
+    assert ".nodeset v(xdut.a)={vdd} v(xdut.b)=0 v(xdut.c)={vdd} v(xdut.d)=0" in deck
+    assert ".ic " not in deck

@@ -13,6 +13,7 @@ if sys.path and Path(sys.path[0] or ".").resolve() == Path(__file__).resolve().p
 
 import argparse
 import csv
+import functools
 import importlib.util
 import json
 import math
@@ -43,7 +44,6 @@ MODEL_RESOLUTION = 1e-3
 JOBS = 7
 
 INCLUDE_ROOT = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
 OP_FALLBACK = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.IGNORECASE)
 # a co-simulator that did not load leaves the logic dead with only this warning
 COSIM_FAULT = re.compile(r"mismatched XSPICE/co-simulator|cannot open|could not open", re.IGNORECASE)
@@ -58,6 +58,7 @@ class BenchError(Exception):
     """A failure that stops the bench."""
 
 
+@functools.lru_cache(maxsize=None)
 def load(name):
     spec = importlib.util.spec_from_file_location(f"tw_{name}", TOOLS / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
@@ -104,7 +105,7 @@ def set_params(text, **values):
 
 # ngspice
 
-def ngspice(folder, deck_name, raw_name, timeout):
+def ngspice(folder, deck_name, raw_name, timeout, op_fallback_ok=False):
     folder = Path(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     command = ["ngspice", "-b", "-r", raw_name, deck_name]
@@ -117,14 +118,15 @@ def ngspice(folder, deck_name, raw_name, timeout):
     if result.returncode != 0:
         raise BenchError(f"{folder / deck_name}: ngspice exit code {result.returncode}: " + tail(text))
     bad = [line.strip() for line in text.splitlines()
-           if ERROR_LINE.search(line) or OP_FALLBACK.search(line) or COSIM_FAULT.search(line)]
+           if load("bisect").ERROR_LINE.search(line) or COSIM_FAULT.search(line) or (OP_FALLBACK.search(line) and not op_fallback_ok)]
     if bad:
         raise BenchError(f"{folder / deck_name}: ngspice printed: " + "; ".join(bad[:4]))
     return result.stdout
 
 
 def tail(text, lines=4):
-    return " / ".join(text.strip().splitlines()[-lines:])
+    """The last lines of a log on one line."""
+    return " / ".join(load("bisect").tail(text, lines).splitlines())
 
 
 # the analog top's state
@@ -233,7 +235,9 @@ def run_age(work, header, netlist, pdk_root, nodes, vdd, timeout, ages=()):
             raise BenchError(f"{AGE_DECK.name}: no `.tran STEP {{tstop}} {{tb-1u}} MAX` line to keep the whole run")
     (folder / "age.sp").write_text(deck)
     log("search and age")
-    stdout = ngspice(folder, "age.sp", "age.raw", timeout)
+    # At ss, -40 C the 50 mV start of the power-up ramp has an operating point only by ngspice's
+    # transient fallback; the search's clearing reset sets the cell before anything is read.
+    stdout = ngspice(folder, "age.sp", "age.raw", timeout, op_fallback_ok=True)
     match = re.search(r"^tb = (\S+)$", stdout, re.MULTILINE)
     if not match:
         raise BenchError(f"{folder / 'age.sp'}: no `tb = SECONDS` line")
@@ -274,11 +278,18 @@ def run_age(work, header, netlist, pdk_root, nodes, vdd, timeout, ages=()):
 # core bisections
 
 def core_deck(f_hz, code, levels, header, netlist, pdk_root):
+    """The core trial deck at f_hz and code, started from levels (.ic), or settled if levels is None."""
     text = set_params(expand(CORE_DECK), f=f"{f_hz:g}", code=str(code))
     title, _, body = text.partition("\n")
-    ic = "\n".join(f".ic v({name})={value:.6g}" for name, value in levels.items())
+    if levels is None:
+        # Newton gets 1000 iterations from the armed guess, as in the code map's settled hold:
+        # gmin stepping loses the guess and can land in the tripped state
+        start = ["* settled: operating point from the armed state", ".option itl1=1000",
+                 ".nodeset v(xdut.a)={vdd} v(xdut.b)=0 v(xdut.c)={vdd} v(xdut.d)=0"]
+    else:
+        start = ["* aged node levels"] + [f".ic v({name})={value:.6g}" for name, value in levels.items()]
     lines = [title, f".include {header}", f".include {Path(pdk_root) / STD_CELLS}", f".include {netlist}",
-             body.rstrip().removesuffix(".end").rstrip(), "* aged node levels", ic, ".end"]
+             body.rstrip().removesuffix(".end").rstrip(), *start, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -389,6 +400,8 @@ def parse_args(argv):
         parser.error(f"MODEL_BENCH_EXTRA_MHZ: not a list of numbers: {' '.join(extra)}")
     if any(f_hz <= 0 or f_hz in FIT_F + CHECK_F for f_hz in args.extra):
         parser.error("MODEL_BENCH_EXTRA_MHZ: each frequency must be positive and not one of the bench's own")
+    # the settled catch, which then runs alone
+    args.settled = bool(os.environ.get("MODEL_BENCH_SETTLED"))
     # arming ages for the age sweep, which then runs alone
     ages = os.environ.get("MODEL_BENCH_AGES_US", "").replace(",", " ").split()
     try:
@@ -435,6 +448,33 @@ def age_sweep(args, work, header, netlist, pdk_root, nodes, vdd):
     return 0
 
 
+def settled_catch(args, work, header, netlist, pdk_root, nodes, vdd):
+    """The core's 60 MHz threshold from the 1 ms aged levels and from the settled armed state."""
+    code, levels, vss, _ = run_age(work, header, netlist, pdk_root, nodes, vdd, args.timeout)
+    print(f"code = {code}")
+    starts = {"aged": levels, "settled": None}
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {name: pool.submit(run_core, work / name, 60e6,
+                                     core_deck(60e6, code, start, header, netlist, pdk_root), args.timeout)
+                   for name, start in starts.items()}
+    errors = [future.exception() for future in futures.values() if future.exception()]
+    if errors:
+        raise BenchError("; ".join(str(err) for err in errors))
+    record = {"code": code}
+    for name in starts:
+        trial = read_vectors(work / name / "core_60MHz" / "trials" / f"pos_{BRACKET[0]:.9g}" / "trial.raw",
+                             ["xdut.a", "xdut.d", "vss_pin"])
+        a_v, d_v = (float(trial[node][0] - trial["vss_pin"][0]) for node in ("xdut.a", "xdut.d"))
+        found = futures[name].result()
+        print(f"{name}_a_v = {a_v:.4g}")
+        print(f"{name}_d_v = {d_v:.4g}")
+        for pol in POLARITIES:
+            print(f"{name}_trip_v_{'pos' if pol > 0 else 'neg'} = {found[pol]:.4g}")
+        record[name] = {"a_v": a_v, "d_v": d_v, "trip_v": {str(pol): found[pol] for pol in POLARITIES}}
+    (work / "settled_catch.json").write_text(json.dumps(record, indent=1))
+    return 0
+
+
 def bench(args):
     start = time.monotonic()
     env = environment()
@@ -446,6 +486,8 @@ def bench(args):
 
     if args.ages:
         return age_sweep(args, work, header, netlist, pdk_root, nodes, vdd)
+    if args.settled:
+        return settled_catch(args, work, header, netlist, pdk_root, nodes, vdd)
     code, levels, vss, _ = run_age(work, header, netlist, pdk_root, nodes, vdd, args.timeout)
     print(f"code = {code}")
     print(f"a_v = {levels['xdut.a'] - vss:.4g}")

@@ -74,7 +74,10 @@ one run printed no figure for the row: for the catch rows, a cell that was armed
 burst (armed_before 1) and held no trip at the end; for the rearm rows, a trip burst that left no
 held trip to rearm. The same run gave `signoff run signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS
 and the core row on the extracted core, 1,968 um2, both planted faults caught) and SIGNOFF OPEN
-for signoff/tripwire.toml, whose two planted faults were caught.
+for signoff/tripwire.toml, whose two planted faults were caught. The clean-clone run took 23.7
+minutes on 8 cores: pytest 76 s, signoff/tw_core.toml 11 s and signoff/tripwire.toml 1,329 s
+(947 s for the rows, 382 s for the faults, of which the model bench's rerun under hold_length is
+381 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -141,6 +144,7 @@ is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 | `make logic-bench` | the search logic's self-checking bench around the model, in Icarus |
 | `make flow` | the search logic through the stock OpenROAD flow (sky130hd, slow and fast corners), printing violations and slack |
 | `make age-sweep` | the core's 60 MHz threshold at arming ages of 100 ns, 10 us and 1 ms after the search, at tt (not in CI) |
+| `make settled-catch` | the core's 60 MHz threshold from the settled armed state against the 1 ms aged one, at ss_cold, fs_cold and tt (not in CI) |
 | `make datasheet-record` | the model bench at tt with more frequencies, recorded in doc/data/model_tt.json (not in CI) |
 | `make plots` | the datasheet's threshold plot and the layout picture from the recorded runs |
 

@@ -194,5 +194,8 @@ unit and the Schmitt trigger are not drawn.
 | rearm, rearm_hold | 0 ns and no drop at tt, ff_hot and sf_hot | at the cold corners the trip burst leaves no held trip to rearm |
 | standby_hot (stretch) | 12.5 uA at ff_hot | subthreshold leakage of the long-channel cell at 125 C |
 
-Not built yet: catch bursts from the settled armed levels at the cold corners, and a way to rearm
-a cell that a 2 V burst has left with B above VDD at ss_cold (design notes).
+Not built yet: a way to rearm a cell that a 2 V burst has left with B above VDD at ss_cold
+(design notes). From the settled armed state the core alone catches 1 to 4 % lower than 1 ms
+after the search at ss_cold and fs_cold (1.469 / 1.450 V and 1.526 / 1.545 V at 60 MHz,
+extracted, `make settled-catch`): settled, the core alone trips below 1.5 V at ss_cold, and the
+rows are judged at the harder, aged state.

@@ -236,6 +236,28 @@ A `.if (amp > 0)` around the fine-step source of the model bench's age deck stop
 "Undefined parameter rrdl" in the kit's resistor models, which the command bench's header
 includes. The age deck keeps its fine steps unconditionally, about 10 s of a run.
 
+## Settled armed state against the 1 ms age
+
+`make settled-catch` runs the model bench's search and 1 ms age at a corner and bisects the core
+at 60 MHz twice: from the aged node levels, and from the settled armed state, an operating point
+found from the armed guess (A and C high, B and D low) at gmin 1e-15, as the code map's settled
+hold does (extracted core, code 0, resolution 0.5 %; `signoff sim signoff/tripwire.toml model
+--corner C` with MODEL_BENCH_SETTLED set):
+
+| corner | aged A, D (V) | aged + / - (V) | settled A, D (V) | settled + / - (V) |
+|---|---|---|---|---|
+| tt | 1.310, 0.319 | 1.393 / 1.389 | 1.298, 0.395 | 1.383 / 1.389 |
+| ss_cold | 1.264, 0.442 | 1.503 / 1.507 | 1.187, 0.512 | 1.469 / 1.450 |
+| fs_cold | 1.740, 0.485 | 1.557 / 1.569 | 1.438, 0.518 | 1.526 / 1.545 |
+
+At the cold corners A is still 0.08 to 0.3 V above its settled level 1 ms after the search, and
+the settled cell is 1 to 4 % more sensitive. The catch rows, judged 1 ms after the search, are
+therefore judged at the less sensitive state. At ss_cold and fs_cold the core alone needs just
+over 1.5 V when aged, which is where catch_all is missed. At ss_cold the age deck's first
+operating point, at the 50 mV start of the power-up ramp, comes only from ngspice's transient
+fallback; the model bench accepts that for the age deck alone, because the search's clearing
+reset sets the cell before any level is read.
+
 ## Bench schedule
 
 The bursts of the quiet bench come 100 ns after a rearm applies the kept code, not 100 ns after
