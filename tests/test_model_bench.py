@@ -70,3 +70,15 @@ def test_core_deck_settled_start_uses_the_armed_guess():
     deck = bench.core_deck(60e6, 0, None, "h.spice", "n.spice", "/kit")
     assert ".nodeset v(xdut.a)={vdd} v(xdut.b)=0 v(xdut.c)={vdd} v(xdut.d)=0" in deck
     assert ".ic " not in deck
+
+
+def test_run_cores_keys_results_and_raises_every_failure(monkeypatch):
+    def fake(folder, f_hz, deck, timeout):
+        if deck == "bad":
+            raise bench.BenchError(f"failed at {f_hz:g}")
+        return {1: f_hz / 1e8, -1: f_hz / 2e8}
+    monkeypatch.setattr(bench, "run_core", fake)
+    found = bench.run_cores({"a": ("x", 1e8, "ok"), "b": ("y", 2e8, "ok")}, 2, 10)
+    assert found == {"a": {1: 1.0, -1: 0.5}, "b": {1: 2.0, -1: 1.0}}
+    with pytest.raises(bench.BenchError, match="failed at 3e\\+08.*failed at 4e\\+08"):
+        bench.run_cores({"c": ("x", 3e8, "bad"), "d": ("y", 4e8, "bad"), "e": ("z", 5e8, "ok")}, 2, 10)

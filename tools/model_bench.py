@@ -317,6 +317,16 @@ def run_core(work, f_hz, deck_text, timeout):
         raise BenchError(f"core bisection at {f_hz / 1e6:g} MHz: no {err} in its output")
 
 
+def run_cores(runs, jobs, timeout):
+    """run_core for each key's (folder, f_hz, deck text), jobs at once: {key: {pol: trip_v}}."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(run_core, folder, f_hz, deck, timeout) for key, (folder, f_hz, deck) in runs.items()}
+    errors = [future.exception() for future in futures.values() if future.exception()]
+    if errors:
+        raise BenchError("; ".join(str(err) for err in errors))
+    return {key: future.result() for key, future in futures.items()}
+
+
 # the SV model
 
 def build_model(work, params, code):
@@ -426,16 +436,12 @@ def age_sweep(args, work, header, netlist, pdk_root, nodes, vdd):
     """Minimum detected amplitude at 60 MHz from the levels at each arming age, from one search."""
     code, _, _, aged = run_age(work, header, netlist, pdk_root, nodes, vdd, args.timeout, args.ages)
     print(f"code = {code}")
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {age: pool.submit(run_core, work / f"age_{age * 1e6:g}us", 60e6,
-                                    core_deck(60e6, code, levels, header, netlist, pdk_root), args.timeout)
-                   for age, (levels, _, _) in aged.items()}
-    errors = [future.exception() for future in futures.values() if future.exception()]
-    if errors:
-        raise BenchError("; ".join(str(err) for err in errors))
+    results = run_cores({age: (work / f"age_{age * 1e6:g}us", 60e6,
+                               core_deck(60e6, code, levels, header, netlist, pdk_root))
+                         for age, (levels, _, _) in aged.items()}, args.jobs, args.timeout)
     record = []
     for age, (levels, vss, taken) in sorted(aged.items()):
-        found = futures[age].result()
+        found = results[age]
         name = f"age_{age * 1e6:g}us"
         print(f"{name}_taken_us = {taken * 1e6:.4g}")
         print(f"{name}_a_v = {levels['xdut.a'] - vss:.4g}")
@@ -453,19 +459,14 @@ def settled_catch(args, work, header, netlist, pdk_root, nodes, vdd):
     code, levels, vss, _ = run_age(work, header, netlist, pdk_root, nodes, vdd, args.timeout)
     print(f"code = {code}")
     starts = {"aged": levels, "settled": None}
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {name: pool.submit(run_core, work / name, 60e6,
-                                     core_deck(60e6, code, start, header, netlist, pdk_root), args.timeout)
-                   for name, start in starts.items()}
-    errors = [future.exception() for future in futures.values() if future.exception()]
-    if errors:
-        raise BenchError("; ".join(str(err) for err in errors))
+    results = run_cores({name: (work / name, 60e6, core_deck(60e6, code, start, header, netlist, pdk_root))
+                         for name, start in starts.items()}, args.jobs, args.timeout)
     record = {"code": code}
     for name in starts:
         trial = read_vectors(work / name / "core_60MHz" / "trials" / f"pos_{BRACKET[0]:.9g}" / "trial.raw",
                              ["xdut.a", "xdut.d", "vss_pin"])
         a_v, d_v = (float(trial[node][0] - trial["vss_pin"][0]) for node in ("xdut.a", "xdut.d"))
-        found = futures[name].result()
+        found = results[name]
         print(f"{name}_a_v = {a_v:.4g}")
         print(f"{name}_d_v = {d_v:.4g}")
         for pol in POLARITIES:
@@ -495,14 +496,9 @@ def bench(args):
 
     log(f"core bisections at code {code}")
     frequencies = FIT_F + CHECK_F + args.extra
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {f_hz: pool.submit(run_core, work, f_hz,
-                                     core_deck(f_hz, code, levels, header, netlist, pdk_root), args.timeout)
-                   for f_hz in frequencies}
-    errors = [future.exception() for future in futures.values() if future.exception()]
-    if errors:
-        raise BenchError("; ".join(str(err) for err in errors))
-    core = {(f_hz, pol): value for f_hz, future in futures.items() for pol, value in future.result().items()}
+    results = run_cores({f_hz: (work, f_hz, core_deck(f_hz, code, levels, header, netlist, pdk_root))
+                         for f_hz in frequencies}, args.jobs, args.timeout)
+    core = {(f_hz, pol): value for f_hz, found in results.items() for pol, value in found.items()}
     for (f_hz, pol), value in sorted(core.items()):
         print(f"core_{f_hz / 1e6:g}mhz_{'pos' if pol > 0 else 'neg'}_v = {value:.4g}")
     print(f"core_60mhz_v = {max(core[(60e6, pol)] for pol in POLARITIES):.4g}")
