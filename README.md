@@ -74,10 +74,10 @@ one run printed no figure for the row: for the catch rows, a cell that was armed
 burst (armed_before 1) and held no trip at the end; for the rearm rows, a trip burst that left no
 held trip to rearm. The same run gave `signoff run signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS
 and the core row on the extracted core, 1,968 um2, both planted faults caught) and SIGNOFF OPEN
-for signoff/tripwire.toml, whose two planted faults were caught. The clean-clone run took 23.7
-minutes on 8 cores: pytest 76 s, signoff/tw_core.toml 11 s and signoff/tripwire.toml 1,329 s
-(947 s for the rows, 382 s for the faults, of which the model bench's rerun under hold_length is
-381 s).
+for signoff/tripwire.toml, whose two planted faults were caught. A clean-clone run of .ci/run
+took 23.1 minutes on 8 cores: pytest 68 s, signoff/tw_core.toml 9 s and signoff/tripwire.toml
+1,308 s (917 s for the rows, 390 s for the faults, almost all of it the model bench's rerun
+under hold_length).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
