@@ -11,6 +11,13 @@ kept one; the kept code's armed state from an operating point and 10 ms from it.
 written into the map, which is written even when a step fails; the exit code is then 1. At most
 --jobs simulations run at once (one ngspice each).
 """
+import sys
+from pathlib import Path
+
+if sys.path and Path(sys.path[0] or ".").resolve() == Path(__file__).resolve().parent:
+    sys.path.pop(0)  # keep tools/bisect.py from shadowing the standard library's bisect
+    sys.path.append(str(Path(__file__).resolve().parent))
+
 import argparse
 import hashlib
 import importlib.util
@@ -19,14 +26,12 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from datetime import datetime
-from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK_NAME = "bench/codemap_core.sp"
