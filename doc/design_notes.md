@@ -315,6 +315,15 @@ schmitt_dc --corner C --at vdd=V --at temp=T`):
 Both thresholds stay inside their rows at every crossing. Not run at the crossings: the rearm
 bench.
 
+## A tool named like a standard module
+
+Python puts a script's own folder first on its module path, so tools/bisect.py stood in for the
+standard library's bisect in every script run from tools/. Python 3.11 with the installed SciPy
+did not reach that module and passed; a clean clone whose python3 refused pip (an externally
+managed system Python, 3.13) installed the packages into a venv, and there scipy's import of
+random failed in tools/model_fit.py. Every script in tools/ now drops its own folder from the
+front of the path before its imports, and .ci/run makes a venv where pip is refused.
+
 ## First cut (superseded)
 
 The notes below belong to the first cut, whose cell left the published widths and caught
