@@ -318,10 +318,10 @@ bench.
 ## A tool named like a standard module
 
 Python puts a script's own folder first on its module path, so tools/bisect.py stood in for the
-standard library's bisect in every script run from tools/. Python 3.11 with the installed SciPy
-did not reach that module and passed; a clean clone whose python3 refused pip (an externally
-managed system Python, 3.13) installed the packages into a venv, and there scipy's import of
-random failed in tools/model_fit.py. Every script in tools/ now drops its own folder from the
+standard library's bisect in every script run from tools/. The scripts ran under the Python 3.11
+that earlier runs used. In a clean clone whose python3 refused pip (an externally managed system
+Python, 3.13), the packages went into a venv, and there SciPy's import of random stopped
+tools/model_fit.py; why 3.11 never reached the module was not looked into. Every script in tools/ now drops its own folder from the
 front of the path before its imports, and .ci/run makes a venv where pip is refused.
 
 ## First cut (superseded)
