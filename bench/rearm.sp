@@ -74,7 +74,14 @@ echo "tripped = $&tripped"
 if tripped gt 0
   let high_ns = win_lastlow * 1e9
   echo "high_ns = $&high_ns"
-  echo "drops = $&win_falls"
+
+* a flag that never rose after the release has no hold to judge
+  let never_high = (win_falls eq 0) * (win_lastlow ge 0.999 * (win_stop - win_start))
+  if never_high gt 0
+    echo "the flag never rose after the rearm: drops is not judged"
+  else
+    echo "drops = $&win_falls"
+  end
 else
   echo "no trip held before the rearm: high_ns and drops are not judged"
 end

@@ -1,7 +1,7 @@
 # sizes in um as in spice/tw_core.spice: type w l
 array set dev {
-    mn1 {n 2 0.15}     mn2 {n 1 8}       mn3 {n 1 8}       mn4 {n 2 1}
-    mp1 {p 12 2}       mp2 {p 6 0.2}     mp3 {p 6 4}       mp4 {p 12 0.2}
+    mn1 {n 2 0.15}     mn2 {n 1 8}       mn3 {n 1 8}       mn4 {n 2 0.6}
+    mp1 {p 18 2}       mp2 {p 9 0.2}     mp3 {p 9 12}      mp4 {p 18 0.2}
     un1 {n 0.42 0.15}  un4 {n 0.42 1}    up1 {p 0.42 0.22} up4 {p 0.42 0.2}
     invn {n 0.42 0.15} invp {p 0.84 0.15}
 }
@@ -15,7 +15,7 @@ array set sw {
 # Wider devices are drawn as fingers of at most wmax. The kit's models are binned by
 # finger width: 3 um fingers of the 12 um p devices leaked enough more at ff, 125 C
 # to trip the extracted core at code 0.
-set wmax 6.0
+set wmax 9.0
 
 # drain gate source
 array set term {

@@ -11,19 +11,20 @@ xmn2a B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps
 xmn2b B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmn3a VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 um follower: a falls behind vdd on a step
 xmn3b VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmn4a A B VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: mp5 still lifts a against it to arm at ss_cold
-xmn4b A B VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn4a A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 um: pulls a down harder once b lifts; mp5 still arms it at ss_cold
+xmn4b A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* p stacks: twice the published widths, p twelve times n
+* p stacks: three times the published widths
 * Wider p devices carry d and c with vdd, which the cold corners need to catch 1.5 V.
-xmp1a D C VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long: mn5 pulls d under it in reset, low leakage at ff_hot; its wide drain still carries d with vdd
-xmp1b D C VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp2a VSS B D VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short: keeps the settled d low against mp1
-xmp2b VSS B D VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmp3a C D VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long: its large gate couples d to vdd, little leakage
-xmp3b C D VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmp4a VSS A C VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.2 um: lowest |vtp| that still holds at ff_hot
-xmp4b VSS A C VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The outer halves are single 9 um fingers, in the widest model bin, as drawn.
+xmp1a D C VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ long: mn5 pulls d under it in reset, low leakage at ff_hot; its wide drain still carries d with vdd
+xmp1b D C VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmp2a VSS B D VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ short: keeps the settled d low against mp1
+xmp2b VSS B D VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmp3a C D VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=12 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 12 um: its large gate couples d to vdd, little leakage
+xmp3b C D VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=12 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmp4a VSS A C VDD sky130_fd_pr__pfet_01v8 w=9 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 0.2 um: lowest |vtp| that still holds at ff_hot
+xmp4b VSS A C VDD sky130_fd_pr__pfet_01v8 w=9 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * bit inverters for the mp1 leg switches
 xinvp0 T0B T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -107,8 +108,7 @@ xun4_3_5 A B N4_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 xun4_3_6 A B N4_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xun4_3_7 A B N4_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsn4_3 N4_3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xsp1_3a P1_3 T3B VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xsp1_3b P1_3 T3B VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xsp1_3 P1_3 T3B VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 xup1_3_0 D C P1_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup1_3_1 D C P1_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup1_3_2 D C P1_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
