@@ -97,9 +97,9 @@ says so.
      - At -40 C the 1 ms arming age does not reach the least sensitive state.
      - medium
      - Catch bursts from settled armed levels at each corner.
-     - `make settled-catch` (design notes): from the settled state the core catches at 60 MHz
-       1 to 4 % lower than 1 ms after the search at ss_cold and fs_cold, so the aged
-       judgement is the harder one.
+     - `make settled-catch` (design notes), run on the cell before its p stacks were widened:
+       from the settled state the core caught at 60 MHz 1 to 4 % lower than 1 ms after the
+       search at ss_cold and fs_cold, so the aged judgement is the harder one.
    * - S4
      - The code is never tried at a temperature or supply other than the one it was found at.
      - high
@@ -122,7 +122,7 @@ says so.
    * - C1
      - The cell had left the published ratios and caught nothing at any code.
      - high
-     - Re-based on the published widths: n stacks at the published widths (MN1 and MN4 2 um, MN2 and MN3 1 um), p stacks twice the published widths, lengths per device, each size with its reason beside it.
+     - Re-based on the published widths: n stacks at the published widths (MN1 and MN4 2 um, MN2 and MN3 1 um), p stacks three times the published widths, lengths per device, each size with its reason beside it.
      - ring at every corner (catch_typ, catch_all); the code map.
    * - C2
      - Steps of 10 ns through the bursts made false trips and hid trips.
@@ -162,12 +162,12 @@ says so.
    * - C9
      - The re-based cell's standby at minimum lengths is over the limit.
      - medium
-     - Long inner devices (MN2, MN3 8 um, MP3 4 um) and MP1 at 2 um; standby and catch judged together on the same cell.
+     - Long inner devices (MN2, MN3 8 um, MP3 12 um) and MP1 at 2 um; standby and catch judged together on the same cell.
      - standby and catch_typ rows.
    * - C10
      - The diode reset arms the cell at ss_cold only slowly.
      - high
-     - A clearing reset of four cycles (40 us); MP5 at 8 um and MP1 at 2 um so that a settled trip arms (28 us at ss_cold, core alone).
+     - A clearing reset of four cycles (40 us); MP5 at 8 um and MP1 at 2 um so that a settled trip arms (28 us at ss_cold, core alone, on the cell before its p stacks were widened). Not met at ss_cold since then: a held 1.5 V trip pumps B above VDD, and no reset of the architecture clears it (overdrive_rearm, pending).
      - rearm at every corner after 10 ms tripped.
    * - C11
      - The default gmin sets the settled armed levels.
@@ -218,7 +218,7 @@ says so.
    * - W3
      - A 40 us clearing reset may not arm a settled trip at ss_cold with legs fitted.
      - high
-     - The reset sized from arming a cell tripped for 10 ms at ss_cold with the legs fitted; the rearm bench rearms such a cell.
+     - The reset sized from arming a cell tripped for 10 ms at ss_cold with the legs fitted. Not met: the rearm bench at ss_cold now finds B pumped above VDD by the held 1.5 V trip, and the cell is not rearmed (rearm pending).
      - rearm at ss_cold.
    * - W4
      - No unit meets a hot-corner edge at code 2 or above together with the ramp at sf.

@@ -81,23 +81,24 @@ amplitude is the first peak on VDD.
 ## Results
 
 The table summarises `signoff run signoff/tripwire.toml` as run by `make test` in the work tree on
-2026-12-23 (signoff 1.6c, SIGNOFF OPEN), with the core extracted from its layout and the other
-blocks as schematic transistors. A row marked not met stands in signoff/pending with its reason.
+2026-12-23 (signoff 1.6c) after the p stacks were widened and MP3 lengthened, with the core
+extracted from its layout and the other blocks as schematic transistors. A row marked not met
+stands in signoff/pending with its reason.
 
 | row | limit | result | where | from | status |
 |---|---|---|---|---|---|
 | catch_typ: 1.0 V caught within 20 ns, tt | 20 ns | no trip at 1.0 V, either polarity | tt | extracted core | not met |
-| catch_all: 1.5 V caught within 30 ns, every corner | 30 ns | 15.3 ns (+), 7.1 ns (-) at tt; 0 and 6.5 ns at ff_hot; 0 and 6.3 ns at sf_hot; no held trip at ss_cold and fs_cold | every corner | extracted core | not met |
+| catch_all: 1.5 V caught within 30 ns, every corner | 30 ns | 15.6 ns (+) and 7.5 ns (-) at fs_cold; 0 and 7.0 ns at tt; 0 and 7.4 ns at ss_cold; 0 and 6.3 ns at ff_hot; 8.9 and 6.1 ns at sf_hot | every corner | extracted core | met |
 | no_trip_ring: 250 mV, both polarities | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ramp: 10 us ramp, 1.62 to 1.98 V | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ring_mc, no_trip_ramp_mc | 0 trips | 0 in each of 10 samples | tt | extracted core | met |
-| settle, settle_mc | 64 cycles | 62.4 (23.4 at ff_hot) | every corner, 10 samples | extracted core | met |
-| rearm: flag high within 50 ns of release | 50 ns | 0 ns at tt, ff_hot, sf_hot; no held trip to rearm at ss_cold, fs_cold | every corner | extracted core | not met |
-| rearm_hold: no drop after a rearm | 0 | 0 at tt, ff_hot, sf_hot; as rearm elsewhere | every corner | extracted core | not met |
+| settle, settle_mc | 64 cycles | 62.4 (20.4 at ff_hot, 17.4 at ss_cold) | every corner, 10 samples | extracted core | met |
+| rearm: flag high within 50 ns of release | 50 ns | 0 ns at tt, ff_hot, sf_hot and fs_cold; at ss_cold the flag never rises (205 us to the end of the run) | every corner | extracted core | not met |
+| rearm_hold: no drop after a rearm | 0 | 0 at tt, ff_hot, sf_hot and fs_cold; nothing to judge at ss_cold | every corner | extracted core | not met |
 | powerup: flag over VDD after the search | 0.9 | 1 | every corner | extracted core | met |
-| standby: 1.8 V, 27 C | 100 nA | 46.4 nA | tt | extracted core | met |
-| standby_hot (stretch) | 2 uA | 12.5 uA | ff_hot | extracted core | not met, stretch |
-| model_agree: 20, 60, 200 MHz | 15 % | 6.1 % | tt | model against extracted core | met |
+| standby: 1.8 V, 27 C | 100 nA | 49.0 nA | tt | extracted core | met |
+| standby_hot (stretch) | 2 uA | 7.9 uA | ff_hot | extracted core | not met, stretch |
+| model_agree: 20, 60, 200 MHz | 15 % | 7.8 % | tt | model against extracted core | met |
 | logic_bench: failures | 0 | 0 | | Icarus | met |
 | logic_reset: unknown outputs | 0 | 0 | | Icarus | met |
 | flow_route: routing and antenna violations | 0 | 0 | slow, fast | OpenROAD flow | met |
@@ -107,9 +108,8 @@ blocks as schematic transistors. A row marked not met stands in signoff/pending 
 The design's own rows in the same run: the Schmitt trigger's rising threshold is at most 0.568 V
 (fs_cold, against 0.65 V) and its falling threshold at least 0.251 V (ss_cold, against 0.15 V);
 no trip while idle after the ramp at any corner; the 1.5 V control burst after the standby window
-is caught at tt, ff_hot and sf_hot and in every mismatch sample, but not at ss_cold and fs_cold
-(control_catch, not met); the core alone catches at 60 MHz from 1.393 V at tt (core_catch_60,
-within 1.5 V).
+is caught at every corner and in every mismatch sample (control_catch); the core alone catches at
+60 MHz from 1.331 V at tt (core_catch_60, within 1.5 V).
 
 ## Threshold before and after calibration
 
@@ -173,12 +173,12 @@ is not fitted in CI, because tt keeps code 0.
 
 Standby is the supply current of the analog blocks with the search finished and its clock
 stopped, averaged over a 100 us window that starts 1 ms after the last rearm applies the kept code (quiet bench, gmin 1e-15, same
-run as the results): 46.4 nA at tt (limit 100 nA). It is set by the settled levels of A and D,
-which bias MN1 and MP4 with their legs just below threshold. At the hot corners leakage takes
-over: 12.5 uA at ff_hot (the stretch limit is 2 uA) and 1.04 uA at sf_hot; at the cold corners
-it is under 0.5 nA.
+run as the results): 49.0 nA at tt (limit 100 nA; 37 to 76 nA over the 10 mismatch samples).
+It is set by the settled levels of A and D, which bias MN1 and MP4 with their legs just below
+threshold. At the hot corners leakage takes over: 7.9 uA at ff_hot (the stretch limit is 2 uA)
+and 1.05 uA at sf_hot; at the cold corners it is under 0.5 nA.
 
-The core with its legs is drawn in Magic from the kit's device generators and occupies 1,968 um2
+The core with its legs is drawn in Magic from the kit's device generators and occupies 2,351 um2
 (layout/tw_core.tcl, DRC clean and LVS matched by `signoff run signoff/tw_core.toml`). The reset
 unit and the Schmitt trigger are not drawn.
 
@@ -188,14 +188,10 @@ unit and the Schmitt trigger are not drawn.
 
 | row | best figure | cause |
 |---|---|---|
-| catch_typ | the bare cell catches 1.302 V at tt (schematic code map), 1.39 V with the core extracted; no trip at 1.0 V | tt keeps code 0, since no code fails its hold window there, and every bare cell that caught lower lost the armed state at ff_hot or the reset at ss_cold (doc/attempts/catch.md) |
-| catch_all | met at tt, ff_hot and sf_hot; the fs_cold threshold lies between 1.5 and 1.6 V extracted, and at ss_cold the cell flips and falls back | the wiring capacitance of the drawn core takes the margin that the schematic had |
-| control_catch | caught at tt, ff_hot, sf_hot and in every sample | the same 1.5 V threshold at the cold corners |
-| rearm, rearm_hold | 0 ns and no drop at tt, ff_hot and sf_hot | at the cold corners the trip burst leaves no held trip to rearm |
-| standby_hot (stretch) | 12.5 uA at ff_hot | subthreshold leakage of the long-channel cell at 125 C |
+| catch_typ | the core alone catches 1.331 V at tt with the core extracted (model bench); no trip at 1.0 V | tt keeps code 0, since no code fails its hold window there, and every bare cell that caught lower lost the armed state at ff_hot or the reset at ss_cold (doc/attempts/catch.md) |
+| rearm, rearm_hold | 0 ns and no drop at tt, ff_hot, sf_hot and fs_cold | a 1.5 V trip held 10 ms at ss_cold leaves B above VDD (1.68 V at 1.62 V); MN4 then holds A at 0.23 V through the clearing reset against the diode-connected MP5, MN2 stays off and B is never discharged |
+| standby_hot (stretch) | 7.9 uA at ff_hot | subthreshold leakage of the cell at 125 C |
 
-Not built yet: a way to rearm a cell that a 2 V burst has left with B above VDD at ss_cold
-(design notes). From the settled armed state the core alone catches 1 to 4 % lower than 1 ms
-after the search at ss_cold and fs_cold (1.469 / 1.450 V and 1.526 / 1.545 V at 60 MHz,
-extracted, `make settled-catch`): settled, the core alone trips below 1.5 V at ss_cold, and the
-rows are judged at the harder, aged state.
+The cell that the rearm at ss_cold cannot clear is a limit of the architecture's reset unit,
+which acts on A and D only: nothing discharges a B pumped above the supply at -40 C. It stands in
+the pending list as overdrive_rearm.

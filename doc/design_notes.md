@@ -78,7 +78,15 @@ the whole circuit with the extracted core missed 1.5 V at fs_cold, which the sch
 and dummy gates tied locally brought the nodes to 29 to 36 fF (A 32.9, B 30.9, C 36.1, D 29.1 fF,
 summed from `signoff extract`), and the fs_cold threshold moved to between 1.5 and 1.6 V on the
 core-alone deck with the extracted core. Further changes tried on the extracted netlist (MP4 at
-0.18 um, MP3 at 6 um, MP3 and MP4 a third wider) did not move it. The row stays unmet there.
+0.18 um, MP3 at 6 um, MP3 and MP4 a third wider) did not move it.
+
+Scaling the extracted wiring capacitors showed that a better drawing alone could not close the
+gap: with none at all the fs_cold threshold is still 1.442 / 1.466 V (doc/attempts/catch.md,
+attempt 8). Fix: MP3's gate, whose area couples D to VDD, at 4.5/12 um per half, the other p
+devices half as wide again (p stacks at three times the published widths) and MN4 at 0.6 um. On
+the same wiring the core alone then catches from 1.464 V at fs_cold and 1.366 V at ss_cold, and
+the whole circuit with the redrawn, extracted core meets catch_all and control_catch at every
+corner (`make test`, README).
 
 ## Schmitt trigger
 
@@ -103,6 +111,18 @@ stayed low after the release (`signoff sim signoff/tripwire.toml rearm --corner 
 core, node levels from the same deck with the cell nodes saved). The bench trips the cell at the
 1.5 V of the architecture instead. A cell tripped by a larger burst at the cold corners still
 needs a way to clear B; it stands in the pending list.
+
+Since the p stacks were widened, the rearm bench's 1.5 V burst itself leaves this state at
+ss_cold: the trip is now held, and after 10 ms B sits at 1.68 V against the 1.62 V supply, C at
+0.22 V and D at VDD. During the rearm's clearing reset det_rst sags to 1.46 V, MP5 lifts A only
+to 0.23 V against MN4, D falls to 0.87 V, and after the release the cell is back in the same
+state; the flag stays low to the end of the run (high_ns 205,000, node levels from the signoff
+rearm deck at ss_cold with the cell nodes saved). MP5 at 12 and 16 um and MN5 at 4.5 um gave the
+same result: a diode-connected MP5 cannot lift A above RST less its own threshold, about 0.5 V
+at ss_cold, where MN2 still does not conduct. The reset unit of the architecture acts on A and D
+only, so nothing clears a B pumped above the supply at -40 C; rearm stays unmet at ss_cold and
+the case stands in the pending list (overdrive_rearm). The bench no longer prints drops when the
+flag never rose after the release, since there is no hold to judge.
 
 ## Coarse step between bursts
 
@@ -177,6 +197,10 @@ run at 1.3825 V did not trip, and at 1.3965 V it tripped with delays of 15.79 ns
 
 ## The model bench's planted fault
 
+The trials below ran on the cell before its p stacks were widened (attempt 8). With the
+committed cell the fault gives core_60mhz_v 1.534 V against 1.331 V clean (err_pct 4.2), still
+over the row's 1.5 V (`make test`).
+
 The fault that must move a figure of the model bench changes the bare cell, since tt keeps code
 0. Three slips of one length were tried on copies of the project, each through `signoff sim
 signoff/tripwire.toml model --corner tt` with the core drawn and extracted from the patched
@@ -200,6 +224,8 @@ circuit with the search logic dead, and the cell was never reset. The model benc
 that the logic is built and fails on that warning.
 
 ## Arming age at tt
+
+Run on the cell before its p stacks were widened (attempt 8); not repeated since.
 
 `make age-sweep` runs the model bench's search once with the whole run kept, takes the node levels
 of the analog top at 100 ns, 10 us and 1 ms after done rises, and bisects the core at 60 MHz from
@@ -237,6 +263,8 @@ A `.if (amp > 0)` around the fine-step source of the model bench's age deck stop
 includes. The age deck keeps its fine steps unconditionally, about 10 s of a run.
 
 ## Settled armed state against the 1 ms age
+
+Run on the cell before its p stacks were widened (attempt 8).
 
 `make settled-catch` runs the model bench's search and 1 ms age at a corner and bisects the core
 at 60 MHz twice: from the aged node levels, and from the settled armed state, an operating point
