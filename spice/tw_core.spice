@@ -11,7 +11,7 @@ xmn2a B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps
 xmn2b B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmn3a VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 um follower: a falls behind vdd on a step
 xmn3b VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmn4a A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 um: pulls a down harder once b lifts; mp5 still arms it at ss_cold
+xmn4a A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 um: pulls a down harder once b lifts; against it mp5 cannot clear a b pumped above vdd at ss_cold
 xmn4b A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * p stacks: three times the published widths
