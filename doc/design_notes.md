@@ -124,6 +124,17 @@ only, so nothing clears a B pumped above the supply at -40 C; rearm stays unmet 
 the case stands in the pending list (overdrive_rearm). The bench no longer prints drops when the
 flag never rose after the release, since there is no hold to judge.
 
+## The widened cell at power-up at ss_cold
+
+With the p stacks widened and MN4 at 0.6 um, the code map's quiet run at ss_cold (schematic)
+never armed the cell: the first clearing reset after power-up left it tripped, the search saw
+code 0 fail (settle_cycles 17.4), and the cell stayed tripped through the no-trip bursts, which
+counted as trips. With the core extracted the final clearing reset armed it, late. Fix: MP5 at
+12 um instead of 8, which arms it within the first clearing reset on the schematic and the
+extracted core alike and keeps the 1.5 V catch at both cold corners (doc/attempts/catch.md,
+attempt 8). The reset unit's inverter drives MP5's source, so the det_rst driver carries
+more current while the cell arms.
+
 ## Coarse step between bursts
 
 The armed cell (committed core with MP1 12/2 and single-finger devices, reset released at 10 us)
