@@ -63,38 +63,37 @@ rst_n rises, and no failure 62, the worst case.
 
 ## Results
 
-The table is spec/table.md of `make test` (signoff 1.6c), run in the work tree on 2026-12-23
-with the commit that widens the p stacks and lengthens MP3, and with signoff/pending as it now
-stands; that run ended SIGNOFF FAIL only because the pending rows of catch_all and
-control_catch no longer had anything failing under them, and they were removed. The core is
-simulated extracted from its layout, and the reset unit, the Schmitt trigger and the kit buffers
-as schematic transistors, with the search logic in Icarus through ngspice's d_cosim. signoff
-words the status of every row with a transistor block in it as "on the schematic"; the model
-bench's rows (model_agree, core_catch_60) ran with the core extracted too. The logic rows come
-from Icarus and the OpenROAD flow. "Not measured" means that at least one run printed no figure
-for the row: for catch_typ, a cell that was armed before its burst (armed_before 1) and held no
-trip at the end; for rearm_hold, a flag that never rose after the rearm at ss_cold. The same run
-gave `signoff run signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS and the core row on the extracted
-core, 2,351 um2, both planted faults caught), and the two planted faults of
-signoff/tripwire.toml were caught. The wall times of a clean-clone run of .ci/run are in the
-closing lines of its log; the run before this cell change took 22.8 minutes on 8 cores.
+The table is spec/table.md of a clean-clone run of .ci/run (signoff 1.6c) on 2026-12-23, on the
+commit that sets MP5 to 12 um after the p stacks were widened and MP3 lengthened; it ended
+SIGNOFF OPEN with exit 0. The core is simulated extracted from its layout, and the reset unit, the
+Schmitt trigger and the kit buffers as schematic transistors, with the search logic in Icarus
+through ngspice's d_cosim. signoff words the status of every row with a transistor block in it
+as "on the schematic"; the model bench's rows (model_agree, core_catch_60) ran with the core
+extracted too. The logic rows come from Icarus and the OpenROAD flow. "Not measured" means that
+at least one run printed no figure for the row: for catch_typ, a cell that was armed before its
+burst (armed_before 1) and held no trip at the end; for rearm_hold, a flag that never rose after
+the rearm at ss_cold. The same run gave `signoff run signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS
+and the core row on the extracted core, 2,351 um2, both planted faults caught), and the two
+planted faults of signoff/tripwire.toml were caught (hold_length moves core_catch_60 to 1.541 V).
+That run shared the machine with two long runs outside CI and took 33.3 minutes on 8 cores; the
+wall time of each bench is printed at the end of the CI log.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Calibrated, typical: 1.0 V peak ringing of either polarity caught, flag low within 20 ns of the first peak | at most 20 |  | ns |  |  |  | not measured |
-| Calibrated, extracted core, every corner: 1.5 V peak ringing of either polarity caught, flag low within 30 ns of the first peak | at most 30 | 15.613 | ns | fs_cold amp=1.5 pol=1 | 0 | 15.613 | met on the schematic |
+| Calibrated, extracted core, every corner: 1.5 V peak ringing of either polarity caught, flag low within 30 ns of the first peak | at most 30 | 15.6 | ns | fs_cold amp=1.5 pol=1 | 0 | 15.6 | met on the schematic |
 | No trip on 250 mV peak ringing, both polarities, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | No trip on a 10 us supply ramp across 1.62 to 1.98 V, both directions, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | No trip on 250 mV peak ringing in 10 fixed-seed mismatch samples, each with its own search | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | No trip on the 10 us supply ramp in 10 fixed-seed mismatch samples, each with its own search | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| The start-up search settles within 64 clock cycles, every corner | at most 64 | 62.4 | cycles | tt | 17.4 | 62.4 | met on the schematic |
+| The start-up search settles within 64 clock cycles, every corner | at most 64 | 62.4 | cycles | tt | 20.4 | 62.4 | met on the schematic |
 | The start-up search settles within 64 clock cycles in 10 fixed-seed mismatch samples | at most 64 | 62.4 | cycles | tt sample 1 | 62.4 | 62.4 | met on the schematic |
 | After reset release the flag is high within 50 ns | at most 50 | 2.05e+05 | ns | ss_cold | 0 | 2.05e+05 | missed on the schematic |
 | After re-arming, the flag holds high through the hold run | at most 0 |  |  |  |  |  | not measured |
 | A power-up ramp comes up re-armed: flag over VDD after the search | at least 0.9 | 1 |  | sf_hot | 1 | 1 | met on the schematic |
-| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 49.041 | nA | tt | 49.041 | 49.041 | met on the schematic |
-| Stretch: standby current at 125 C, fast corner | at most 2000 | 7942.4 | nA | ff_hot | 7942.4 | 7942.4 | missed on the schematic (stretch) |
-| Model against transistors at typical, with the code the search found: minimum detected amplitude at 20, 60 and 200 MHz, worst error | at most 15 | 7.77 | % | tt | 7.77 | 7.77 | met on the schematic |
+| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 67.642 | nA | tt | 67.642 | 67.642 | met on the schematic |
+| Stretch: standby current at 125 C, fast corner | at most 2000 | 8203.2 | nA | ff_hot | 8203.2 | 8203.2 | missed on the schematic (stretch) |
+| Model against transistors at typical, with the code the search found: minimum detected amplitude at 20, 60 and 200 MHz, worst error | at most 15 | 7.96 | % | tt | 7.96 | 7.96 | met on the schematic |
 | Search logic: failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Search logic: unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Search logic through the kit's stock OpenROAD flow: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -118,9 +117,9 @@ already low at the first peak). Every corner kept code 0.
 | sf_hot | | | 8.9 | 6.1 |
 | fs_cold | | | 15.6 | 7.5 |
 
-The model bench at tt (extracted core, code 0) fitted vth_pos 1.54 V, vth_neg 1.68 V, tau_pos
-32.0 ns, tau_neg 2000 ns (its upper bound) and k 0.96, and the SV model's thresholds at 20, 60
-and 200 MHz lie within 7.8 % of the core's. The code map (doc/codemap.md) gives the thresholds
+The model bench at tt (extracted core, code 0) fitted vth_pos 1.55 V, vth_neg 1.68 V, tau_pos
+31.9 ns, tau_neg 2000 ns (its upper bound) and k 0.95, and the SV model's thresholds at 20, 60
+and 200 MHz lie within 8.0 % of the core's. The code map (doc/codemap.md) gives the thresholds
 before and after calibration at every corner. The rows that are not met, and the parts not
 built yet, stand in signoff/pending with their reasons; CI prints that list after every run.
 

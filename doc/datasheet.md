@@ -80,8 +80,9 @@ amplitude is the first peak on VDD.
 
 ## Results
 
-The table summarises `signoff run signoff/tripwire.toml` as run by `make test` in the work tree on
-2026-12-23 (signoff 1.6c) after the p stacks were widened and MP3 lengthened, with the core
+The table summarises `signoff run signoff/tripwire.toml` as run by a clean-clone run of .ci/run on
+2026-12-23 (signoff 1.6c, SIGNOFF OPEN) on the committed cell (p stacks widened, MP3 lengthened,
+MP5 12 um), with the core
 extracted from its layout and the other blocks as schematic transistors. A row marked not met
 stands in signoff/pending with its reason.
 
@@ -92,13 +93,13 @@ stands in signoff/pending with its reason.
 | no_trip_ring: 250 mV, both polarities | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ramp: 10 us ramp, 1.62 to 1.98 V | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ring_mc, no_trip_ramp_mc | 0 trips | 0 in each of 10 samples | tt | extracted core | met |
-| settle, settle_mc | 64 cycles | 62.4 (20.4 at ff_hot, 17.4 at ss_cold) | every corner, 10 samples | extracted core | met |
+| settle, settle_mc | 64 cycles | 62.4 (20.4 at ff_hot) | every corner, 10 samples | extracted core | met |
 | rearm: flag high within 50 ns of release | 50 ns | 0 ns at tt, ff_hot, sf_hot and fs_cold; at ss_cold the flag never rises (205 us to the end of the run) | every corner | extracted core | not met |
 | rearm_hold: no drop after a rearm | 0 | 0 at tt, ff_hot, sf_hot and fs_cold; nothing to judge at ss_cold | every corner | extracted core | not met |
 | powerup: flag over VDD after the search | 0.9 | 1 | every corner | extracted core | met |
-| standby: 1.8 V, 27 C | 100 nA | 49.0 nA | tt | extracted core | met |
-| standby_hot (stretch) | 2 uA | 7.9 uA | ff_hot | extracted core | not met, stretch |
-| model_agree: 20, 60, 200 MHz | 15 % | 7.8 % | tt | model against extracted core | met |
+| standby: 1.8 V, 27 C | 100 nA | 67.6 nA | tt | extracted core | met |
+| standby_hot (stretch) | 2 uA | 8.2 uA | ff_hot | extracted core | not met, stretch |
+| model_agree: 20, 60, 200 MHz | 15 % | 8.0 % | tt | model against extracted core | met |
 | logic_bench: failures | 0 | 0 | | Icarus | met |
 | logic_reset: unknown outputs | 0 | 0 | | Icarus | met |
 | flow_route: routing and antenna violations | 0 | 0 | slow, fast | OpenROAD flow | met |
@@ -116,23 +117,23 @@ is caught at every corner and in every mismatch sample (control_catch); the core
 The minimum detected amplitude is the lowest first peak of the specified 60 MHz ringing that
 leaves the flag low, bisected to 2 % by tools/bisect.py, 1 ms after the clearing reset. Before
 calibration is code 0, the bare cell; after calibration is the code the search keeps. The figures
-come from `make codemap` (doc/codemap.md, 2026-12-23 06:51 UTC), which runs the schematic netlists
-of all three blocks. Every corner keeps code 0, so the two columns agree. At ff_hot the first
-failing code is 2, and at the other corners no code fails its hold window, so the search keeps
-the bare cell (the specification's rule).
+come from `make codemap` (doc/codemap.md, 2026-12-23 12:46 UTC, the committed cell), which runs
+the schematic netlists of all three blocks. Every corner keeps code 0, so the two columns agree.
+At ff_hot the first failing code is 1; at ss_cold the search's first step at code 0 fails
+(the cell is still arming from its power-up state) and the final clearing reset arms it; at the
+other corners no code fails its hold window, so the search keeps the bare cell (the
+specification's rule).
 
 | corner | first failing code | kept code | before, + / - (V) | after, + / - (V) | code 15, + / - (V) |
 |---|---|---|---|---|---|
-| tt | none | 0 | 1.302 / 1.302 | 1.302 / 1.302 | 1.137 / 1.159 |
-| ss_cold | none | 0 | 1.380 / 1.407 | 1.380 / 1.407 | 1.277 / 1.277 |
-| ff_hot | 2 | 0 | 1.072 / 1.072 | 1.072 / 1.072 | not armed |
-| sf_hot | none | 0 | 1.012 / 1.031 | 1.012 / 1.031 | not armed |
-| fs_cold | none | 0 | 1.463 / 1.463 | 1.463 / 1.463 | 1.327 / 1.327 |
+| tt | none | 0 | 1.277 / 1.277 | 1.277 / 1.277 | 1.137 / 1.159 |
+| ss_cold | 0 | 0 | 1.327 / 1.327 | 1.327 / 1.327 | 1.228 / 1.205 |
+| ff_hot | 1 | 0 | 0.973 / 0.973 | 0.973 / 0.973 | not armed |
+| sf_hot | none | 0 | 0.954 / 0.954 | 0.954 / 0.954 | not armed |
+| fs_cold | none | 0 | 1.407 / 1.407 | 1.407 / 1.407 | 1.302 / 1.302 |
 
-With the core extracted, the threshold at tt is higher: 1.393 V (+) and 1.389 V (-) at 60 MHz in
-the model bench of the sign-off run above. The wiring capacitance of the drawn core, 29 to 36 fF
-on each cell node, takes that margin. Right after the search the threshold is 1.5 % higher than
-1 ms later: 1.414 V (+) and 1.411 V (-) 100 ns after done at tt, extracted (`make age-sweep`).
+With the core extracted, the threshold at tt is higher, 1.331 V (+) and 1.324 V (-) at 60 MHz
+(datasheet record below), because the wiring of the drawn core loads every cell node.
 
 ## Threshold against damping frequency
 
@@ -140,7 +141,8 @@ on each cell node, takes that margin. Right after the search the threshold is 1.
 
 The plot is made by tools/datasheet_plots.py (`make plots`) from doc/data/model_tt.json, the
 record of `make datasheet-record`: the model bench at tt with the core extracted, code 0 and a
-1 ms arming age, run on 2026-12-23 with six frequencies more than CI's. The dots are the core's
+1 ms arming age, run on 2026-12-23 on the committed cell (p stacks widened, MP5 12 um) with six
+frequencies more than CI's. The dots are the core's
 minimum detected amplitudes, bisected to 0.5 % with the whole analog top started from its aged
 node levels. The lines are the model's equations with the parameters fitted at 10, 40, 100 and
 300 MHz, and the crosses are the SV model bisected in Icarus.
@@ -148,8 +150,8 @@ node levels. The lines are the model's equations with the parameters fitted at 1
 The threshold is lowest near 50 MHz and again near 150 and 250 MHz. The quarter-amplitude ringing
 on VSS arrives 10 ns after that on VDD, so it adds to the disturbance where 10 ns is half a period
 and takes from it where it is a whole one. The model predicted the dips at 150 and 250 MHz from
-the points at 10, 40, 100 and 300 MHz, and the core, run there afterwards, shows them (1.372 to
-1.383 V).
+the points at 10, 40, 100 and 300 MHz, and the core shows them (1.285 to 1.298 V, as low as the
+dip near 50 MHz).
 
 The model (model/tw_model.sv) takes u = vdd - k vss and a high-pass state x with dx/dt = du/dt -
 x/tau, where tau is tau_pos while x is not negative and tau_neg while it is; the cell trips when x
@@ -158,25 +160,26 @@ Fitted at tt (same record):
 
 | parameter | value |
 |---|---|
-| vth_pos | 1.69 V |
-| vth_neg | 1.66 V |
-| tau_pos | 2000 ns, the fit's upper bound: a positive x hardly decays within the 500 ns burst |
-| tau_neg | 43.4 ns |
-| k | 0.92 |
+| vth_pos | 1.55 V |
+| vth_neg | 1.68 V |
+| tau_pos | 31.9 ns |
+| tau_neg | 2000 ns, the fit's upper bound: a negative x hardly decays within the 500 ns burst |
+| k | 0.95 |
 
-Against the core at 20, 60 and 200 MHz the SV model's worst error is 6.1 % (model_agree, limit
-15 %); over the nine frequencies of the record where both ran it is 7.8 %, at 30 MHz (+).
-TRIM_STEP comes from the code map at tt (code 15 catches 1.137 V against 1.302 V at code 0) and
+Against the core at 20, 60 and 200 MHz the SV model's worst error in this record is 8.0 %
+(model_agree, limit 15 %); over the nine frequencies of the record where both ran it is 11.6 %,
+at 30 MHz (-).
+TRIM_STEP comes from the code map of the earlier cell at tt (code 15 caught 1.137 V against 1.302 V at code 0) and
 is not fitted in CI, because tt keeps code 0.
 
 ## Standby and area
 
 Standby is the supply current of the analog blocks with the search finished and its clock
 stopped, averaged over a 100 us window that starts 1 ms after the last rearm applies the kept code (quiet bench, gmin 1e-15, same
-run as the results): 49.0 nA at tt (limit 100 nA; 37 to 76 nA over the 10 mismatch samples).
+run as the results): 67.6 nA at tt (limit 100 nA; 59 to 90 nA over the 10 mismatch samples).
 It is set by the settled levels of A and D, which bias MN1 and MP4 with their legs just below
-threshold. At the hot corners leakage takes over: 7.9 uA at ff_hot (the stretch limit is 2 uA)
-and 1.05 uA at sf_hot; at the cold corners it is under 0.5 nA.
+threshold. At the hot corners leakage takes over: 8.2 uA at ff_hot (the stretch limit is 2 uA)
+and 1.10 uA at sf_hot; at the cold corners it is under 0.5 nA.
 
 The core with its legs is drawn in Magic from the kit's device generators and occupies 2,351 um2
 (layout/tw_core.tcl, DRC clean and LVS matched by `signoff run signoff/tw_core.toml`). The reset
@@ -190,7 +193,7 @@ unit and the Schmitt trigger are not drawn.
 |---|---|---|
 | catch_typ | the core alone catches 1.331 V at tt with the core extracted (model bench); no trip at 1.0 V | tt keeps code 0, since no code fails its hold window there, and every bare cell that caught lower lost the armed state at ff_hot or the reset at ss_cold (doc/attempts/catch.md) |
 | rearm, rearm_hold | 0 ns and no drop at tt, ff_hot, sf_hot and fs_cold | a 1.5 V trip held 10 ms at ss_cold leaves B above VDD (1.68 V at 1.62 V); MN4 then holds A at 0.23 V through the clearing reset against the diode-connected MP5, MN2 stays off and B is never discharged |
-| standby_hot (stretch) | 7.9 uA at ff_hot | subthreshold leakage of the cell at 125 C |
+| standby_hot (stretch) | 8.2 uA at ff_hot | subthreshold leakage of the cell at 125 C |
 
 The cell that the rearm at ss_cold cannot clear is a limit of the architecture's reset unit,
 which acts on A and D only: nothing discharges a B pumped above the supply at -40 C. It stands in

@@ -132,8 +132,8 @@ code 0 fail (settle_cycles 17.4), and the cell stayed tripped through the no-tri
 counted as trips. With the core extracted the final clearing reset armed it, late. Fix: MP5 at
 12 um instead of 8, which arms it within the first clearing reset on the schematic and the
 extracted core alike and keeps the 1.5 V catch at both cold corners (doc/attempts/catch.md,
-attempt 8). The reset unit's inverter drives MP5's source, so the det_rst driver carries
-more current while the cell arms.
+attempt 8). MP5 draws its current from RST, so the det_rst driver (a buf_8 in the benches)
+carries more while the cell arms.
 
 ## Coarse step between bursts
 
@@ -209,8 +209,8 @@ run at 1.3825 V did not trip, and at 1.3965 V it tripped with delays of 15.79 ns
 ## The model bench's planted fault
 
 The trials below ran on the cell before its p stacks were widened (attempt 8). With the
-committed cell the fault gives core_60mhz_v 1.534 V against 1.331 V clean (err_pct 4.2), still
-over the row's 1.5 V (`make test`).
+committed cell (MP5 12 um) the fault gives core_60mhz_v 1.541 V against 1.331 V clean, still
+over the row's 1.5 V (clean-clone CI run, README).
 
 The fault that must move a figure of the model bench changes the bare cell, since tt keeps code
 0. Three slips of one length were tried on copies of the project, each through `signoff sim
