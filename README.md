@@ -75,8 +75,11 @@ burst (armed_before 1) and held no trip at the end; for rearm_hold, a flag that 
 the rearm at ss_cold. The same run gave `signoff run signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS
 and the core row on the extracted core, 2,351 um2, both planted faults caught), and the two
 planted faults of signoff/tripwire.toml were caught (hold_length moves core_catch_60 to 1.541 V).
-That run shared the machine with two long runs outside CI and took 33.3 minutes on 8 cores; the
-wall time of each bench is printed at the end of the CI log.
+That run shared the machine with two long runs outside CI and took 33.3 minutes on 8 cores. A
+second clean-clone run on the commit that brought these documents up to date, alone on the
+machine, gave the same table in 23.5 minutes: pytest 67 s, signoff/tw_core.toml 9 s and
+signoff/tripwire.toml 1,319 s (937 s for the rows, 381 s for the faults). The wall time of each
+bench is printed at the end of the CI log.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
