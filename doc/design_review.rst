@@ -167,7 +167,7 @@ says so.
    * - C10
      - The diode reset arms the cell at ss_cold only slowly.
      - high
-     - A clearing reset of four cycles (40 us); MP5 at 8 um and MP1 at 2 um so that a settled trip arms (28 us at ss_cold, core alone, on the cell before its p stacks were widened); MP5 at 12 um since, so that the widened cell arms from its power-up state at ss_cold within the first clearing reset. Not met at ss_cold since then: a held 1.5 V trip pumps B above VDD, and no reset of the architecture clears it (overdrive_rearm, pending).
+     - A clearing reset of four cycles (40 us); MP5 at 8 um and MP1 at 2 um so that a settled trip arms (28 us at ss_cold, core alone, on the cell before its p stacks were widened); MP5 at 12 um since, so that the widened cell arms from its power-up state at ss_cold within the search. Not met at ss_cold since then: a held 1.5 V trip pumps B above VDD, and no reset of the architecture clears it (overdrive_rearm, pending).
      - rearm at every corner after 10 ms tripped.
    * - C11
      - The default gmin sets the settled armed levels.

@@ -192,7 +192,7 @@ unit and the Schmitt trigger are not drawn.
 | row | best figure | cause |
 |---|---|---|
 | catch_typ | the core alone catches 1.331 V at tt with the core extracted (model bench); no trip at 1.0 V | tt keeps code 0, since no code fails its hold window there, and every bare cell that caught lower lost the armed state at ff_hot or the reset at ss_cold (doc/attempts/catch.md) |
-| rearm, rearm_hold | 0 ns and no drop at tt, ff_hot, sf_hot and fs_cold | a 1.5 V trip held 10 ms at ss_cold leaves B above VDD (1.68 V at 1.62 V); MN4 then holds A at 0.23 V through the clearing reset against the diode-connected MP5, MN2 stays off and B is never discharged |
+| rearm, rearm_hold | 0 ns and no drop at tt, ff_hot, sf_hot and fs_cold | a 1.5 V trip held 10 ms at ss_cold leaves B above VDD (1.63 V at 1.62 V); MN4 then holds A at 0.27 V through the clearing reset against the diode-connected MP5, MN2 stays off and B is never discharged |
 | standby_hot (stretch) | 8.2 uA at ff_hot | subthreshold leakage of the cell at 125 C |
 
 The cell that the rearm at ss_cold cannot clear is a limit of the architecture's reset unit,

@@ -86,7 +86,7 @@ attempt 8). Fix: MP3's gate, whose area couples D to VDD, at 4.5/12 um per half,
 devices half as wide again (p stacks at three times the published widths) and MN4 at 0.6 um. On
 the same wiring the core alone then catches from 1.464 V at fs_cold and 1.366 V at ss_cold, and
 the whole circuit with the redrawn, extracted core meets catch_all and control_catch at every
-corner (`make test`, README).
+corner (clean-clone CI run, README).
 
 ## Schmitt trigger
 
@@ -117,8 +117,9 @@ ss_cold: the trip is now held, and after 10 ms B sits at 1.68 V against the 1.62
 0.22 V and D at VDD. During the rearm's clearing reset det_rst sags to 1.46 V, MP5 lifts A only
 to 0.23 V against MN4, D falls to 0.87 V, and after the release the cell is back in the same
 state; the flag stays low to the end of the run (high_ns 205,000, node levels from the signoff
-rearm deck at ss_cold with the cell nodes saved). MP5 at 12 and 16 um and MN5 at 4.5 um gave the
-same result: a diode-connected MP5 cannot lift A above RST less its own threshold, about 0.5 V
+rearm deck at ss_cold with the cell nodes saved, MP5 then 8 um). MP5 at 12 um, as committed,
+leaves B at 1.63 V and lifts A to 0.27 V in the reset; 16 um and MN5 at 4.5 um gave the same
+result: a diode-connected MP5 cannot lift A above RST less its own threshold, about 0.5 V
 at ss_cold, where MN2 still does not conduct. The reset unit of the architecture acts on A and D
 only, so nothing clears a B pumped above the supply at -40 C; rearm stays unmet at ss_cold and
 the case stands in the pending list (overdrive_rearm). The bench no longer prints drops when the
@@ -130,8 +131,9 @@ With the p stacks widened and MN4 at 0.6 um, the code map's quiet run at ss_cold
 never armed the cell: the first clearing reset after power-up left it tripped, the search saw
 code 0 fail (settle_cycles 17.4), and the cell stayed tripped through the no-trip bursts, which
 counted as trips. With the core extracted the final clearing reset armed it, late. Fix: MP5 at
-12 um instead of 8, which arms it within the first clearing reset on the schematic and the
-extracted core alike and keeps the 1.5 V catch at both cold corners (doc/attempts/catch.md,
+12 um instead of 8. The schematic search still sees code 0 fail (settle_cycles 17.4), but the
+final clearing reset arms the cell and quiet counts no trip; extracted, no code fails
+(settle_cycles 62.4). It keeps the 1.5 V catch at both cold corners (doc/attempts/catch.md,
 attempt 8). MP5 draws its current from RST, so the det_rst driver (a buf_8 in the benches)
 carries more while the cell arms.
 
@@ -167,6 +169,12 @@ sets ran after the breakpoint repair below.
 
 Wall times on a shared machine: ring 149 s and 190 to 197 s, quiet 242 s and 254 s, rearm 238 s
 and 267 s.
+
+On the widened cell (MP5 12 um) ring was rerun at half steps at the two cold corners, where the
+margin is least (`signoff sim signoff/tripwire.toml ring --corner fs_cold,ss_cold --at amp=1.5
+--at pol=1,-1` on a copy with the halved steps): 15.600 / 7.493 ns at fs_cold and 0 / 7.390 ns at
+ss_cold, the same as the clean-clone CI run at the committed steps. quiet and rearm were not
+rerun at half steps on this cell.
 
 ## Breakpoints of a zero-width pulse
 

@@ -131,9 +131,10 @@ not clear (design notes, a held trip at ss_cold is not rearmed). Wider reset dio
 The code map of the widened cell (schematic) then showed that at ss_cold the search's quiet run
 never armed the cell from its power-up state (first failing code 0, the cell tripped throughout),
 and with the core extracted the search saw code 0 fail and the final clearing reset armed it.
-MP5 at 12 um armed it in the first clearing reset in both (`signoff sim signoff/tripwire.toml
-quiet --corner ss_cold --samples 0`, with and without --schematic: settle_cycles 17.4 on the
-schematic, 62.4 extracted, no trip, control burst caught) and kept the 1.5 V catch at fs_cold
+MP5 at 12 um armed it by the end of the search in both (`signoff sim signoff/tripwire.toml
+quiet --corner ss_cold --samples 0`, with and without --schematic: on the schematic code 0 still
+fails its first step, settle_cycles 17.4, and the final clearing reset arms the cell; extracted,
+settle_cycles 62.4; no trip, control burst caught in both) and kept the 1.5 V catch at fs_cold
 (15.6 / 7.5 ns) and ss_cold (0 / 7.4 ns); MN5 at 4.5 um did not arm the schematic. MP5 went to
 12 um.
 
