@@ -44,7 +44,7 @@ lvss gnd_src vss_bond 1n
 rvss vss_bond vss_pin 1
 
 * reset and code lines through kit buffers on the watched rails
-xbrst rst_src vss_pin vss_pin vdd_pin vdd_pin rst sky130_fd_sc_hd__buf_2
+xbrst rst_src vss_pin vss_pin vdd_pin vdd_pin rst sky130_fd_sc_hd__buf_16
 xbt0 t0_src vss_pin vss_pin vdd_pin vdd_pin t0 sky130_fd_sc_hd__buf_2
 xbt1 t1_src vss_pin vss_pin vdd_pin vdd_pin t1 sky130_fd_sc_hd__buf_2
 xbt2 t2_src vss_pin vss_pin vdd_pin vdd_pin t2 sky130_fd_sc_hd__buf_2

@@ -21,7 +21,7 @@ vt0 t0_src 0 pwl(0 0 {tcode} 0 {tcode+1n} {b0*vdd})
 vt1 t1_src 0 pwl(0 0 {tcode} 0 {tcode+1n} {b1*vdd})
 vt2 t2_src 0 pwl(0 0 {tcode} 0 {tcode+1n} {b2*vdd})
 vt3 t3_src 0 pwl(0 0 {tcode} 0 {tcode+1n} {b3*vdd})
-xbrst rst_src vss_pin vss_pin vdd_pin vdd_pin rst sky130_fd_sc_hd__buf_2
+xbrst rst_src vss_pin vss_pin vdd_pin vdd_pin rst sky130_fd_sc_hd__buf_16
 xbt0 t0_src vss_pin vss_pin vdd_pin vdd_pin t0 sky130_fd_sc_hd__buf_2
 xbt1 t1_src vss_pin vss_pin vdd_pin vdd_pin t1 sky130_fd_sc_hd__buf_2
 xbt2 t2_src vss_pin vss_pin vdd_pin vdd_pin t2 sky130_fd_sc_hd__buf_2

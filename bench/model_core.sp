@@ -25,7 +25,7 @@ vt0 t0_src 0 {b0*vdd}
 vt1 t1_src 0 {b1*vdd}
 vt2 t2_src 0 {b2*vdd}
 vt3 t3_src 0 {b3*vdd}
-xdet_rst rst_src vss_pin vss_pin vdd_pin vdd_pin det_rst sky130_fd_sc_hd__buf_8
+xdet_rst rst_src vss_pin vss_pin vdd_pin vdd_pin det_rst sky130_fd_sc_hd__buf_16
 xt0 t0_src vss_pin vss_pin vdd_pin vdd_pin t0 sky130_fd_sc_hd__buf_2
 xt1 t1_src vss_pin vss_pin vdd_pin vdd_pin t1 sky130_fd_sc_hd__buf_2
 xt2 t2_src vss_pin vss_pin vdd_pin vdd_pin t2 sky130_fd_sc_hd__buf_2

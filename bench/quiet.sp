@@ -3,17 +3,18 @@ quiet: 250 mV bursts fresh after rearms, the supply ramp, standby, then a 1.5 V 
 .include $ROOT/bench/tw_search_logic.inc
 
 * schedule on the 100 kHz clock (rising edges every 10 us from 10 us)
-* A rearm that rises between two edges is seen two edges later, holds det_rst for four
-* cycles and applies the kept code on the next falling edge: 70 us after the rearm.
+* A rearm that rises between two edges is seen two edges later, holds det_rst for rc
+* cycles and applies the kept code on the next falling edge: rk after the rearm.
 * The search has ended by 661 us at the latest.
 .param f=60e6 th=1e7 slew=36e3
 .param tp={atan(2*3.141592653589793*f/th)/(2*3.141592653589793*f)}
 .param small={0.25/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
 .param big={1.5/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
-.param r1=705u r2=805u r3=945u tr0=900u
-.param tb1={r1+70u+100n} tb2={r2+70u+100n}
+.param rc=128 rk={(rc+3)*10u}
+.param r1=705u r2={r1+rk+30u} tr0={r2+rk+25u} r3={tr0+45u}
+.param tb1={r1+rk+100n} tb2={r2+rk+100n}
 .param t1={tr0+(vdd-1.62)/slew+1n} t2={t1+0.36/slew} t3={t2+0.36/slew} t4={t3+(vdd-1.62)/slew+1n}
-.param kept3={r3+70u} tw0={kept3+1m} tw1={tw0+100u} tb3={tw1+100n} tstop={tb3+400n}
+.param kept3={r3+rk} tw0={kept3+1m} tw1={tw0+100u} tb3={tw1+100n} tstop={tb3+400n}
 .csparam tb1={tb1} tb2={tb2} tb3={tb3} r1={r1} r2={r2} r3={r3} tr0={tr0} tw0={tw0} tw1={tw1} tstop={tstop}
 
 * watched supplies: power-up, two small bursts, the ramp and back, the control burst
@@ -26,7 +27,7 @@ vgnd2 gnd1 gnd2 dc 0 sin(0 {-small/4} {f} {tb2+10n} {th} 0)
 vgnd3 gnd2 0 dc 0 sin(0 {big/4} {f} {tb3+10n} {th} 0)
 
 * clock stopped after the last rearm; rearm pulses span one rising edge
-vclk clk_src 0 pulse(0 {vdd} 10u 1n 1n 4.999u 10u 103)
+vclk clk_src 0 pulse(0 {vdd} 10u 1n 1n 4.999u 10u {floor((kept3+5u)/10u+1.5)})
 vrst rstn_src 0 pwl(0 0 21u 0 21.001u {vdd})
 vrearm rearm_src 0 pwl(0 0 {r1} 0 {r1+1n} {vdd} {r1+10u} {vdd} {r1+10.001u} 0
 + {r2} 0 {r2+1n} {vdd} {r2+10u} {vdd} {r2+10.001u} 0 {r3} 0 {r3+1n} {vdd} {r3+10u} {vdd} {r3+10.001u} 0)

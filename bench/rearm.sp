@@ -3,11 +3,13 @@ rearm: power-up, search, a trip, 10 ms tripped, rearm and a hold with the kept c
 .include $ROOT/bench/tw_search_logic.inc
 
 * schedule on the 100 kHz clock; the search has ended by 661 us
-* The rearm rises between two edges and the kept code returns 70 us later.
-.param f=60e6 th=1e7 tb=700u rr=10.705m
+* The rearm rises between two edges, det_rst rises two edges later and holds for the rearm's
+* 128 cycles, and the kept code returns half a cycle after the release.
+.param f=60e6 th=1e7 tb=700u rr=10.705m rc=128
+.param release={rr+25u+rc*10u}
 .param tp={atan(2*3.141592653589793*f/th)/(2*3.141592653589793*f)}
 .param trip={1.5/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
-.param tstop={rr+70u+200u}
+.param tstop={release+5u+200u}
 .csparam tb={tb} rr={rr} tstop={tstop}
 
 * power-up over 10 us from 50 mV (ngspice finds no operating point at 0 V at ss, -40 C),
@@ -18,13 +20,13 @@ vgnd gnd_src 0 dc 0 sin(0 {trip/4} {f} {tb+10n} {th} 0)
 
 * clock for the search, stopped through the tripped time, back for the rearm
 vclk1 clk_src clk_mid pulse(0 {vdd} 10u 1n 1n 4.999u 10u 66)
-vclk2 clk_mid 0 pulse(0 {vdd} {rr-15u} 1n 1n 4.999u 10u 12)
+vclk2 clk_mid 0 pulse(0 {vdd} {rr-15u} 1n 1n 4.999u 10u {rc+8})
 vrst rstn_src 0 pwl(0 0 21u 0 21.001u {vdd})
 vrearm rearm_src 0 pwl(0 0 {rr} 0 {rr+1n} {vdd} {rr+10u} {vdd} {rr+10.001u} 0)
 
 * fine steps through the burst and the release
 vfine1 fine1 0 pulse(0 1 {tb-5n} 0.25n 0.25n 0.25n 1n 500)
-vfine2 fine2 0 pulse(0 1 {rr+65u-5n} 0.25n 0.25n 0.25n 1n 500)
+vfine2 fine2 0 pulse(0 1 {release-5n} 0.25n 0.25n 0.25n 1n 500)
 rfine1 fine1 0 1meg
 rfine2 fine2 0 1meg
 

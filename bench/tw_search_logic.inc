@@ -19,9 +19,10 @@ aout [det_rst_d t0_d t1_d t2_d t3_d done_d event_n_d] [det_rst_a t0_a t1_a t2_a 
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p
 
 * kit drivers
-* det_rst drives mp5 against mn4 while a tripped cell clears; a buf_2 sagged to 1.43 V
-* at ss_cold and left a too low to arm the cell, so det_rst gets a buf_8.
-xdet_rst det_rst_a VSS VSS VDD VDD DET_RST sky130_fd_sc_hd__buf_8
+* det_rst drives mp5 against mn4 while a tripped cell clears, and a at most follows it less
+* mp5's threshold. At ss_cold a buf_8 sagged to 1.43 V and a buf_12 to 1.50 V, where a rearm
+* took 3 and 1.3 ms; det_rst gets a buf_16.
+xdet_rst det_rst_a VSS VSS VDD VDD DET_RST sky130_fd_sc_hd__buf_16
 xt0 t0_a VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_2
 xt1 t1_a VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_2
 xt2 t2_a VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_2

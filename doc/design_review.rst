@@ -167,7 +167,7 @@ says so.
    * - C10
      - The diode reset arms the cell at ss_cold only slowly.
      - high
-     - A clearing reset of four cycles (40 us); MP5 at 8 um and MP1 at 2 um so that a settled trip arms (28 us at ss_cold, core alone, on the cell before its p stacks were widened); MP5 at 12 um since, so that the widened cell arms from its power-up state at ss_cold within the search. Not met at ss_cold since then: a held 1.5 V trip pumps B above VDD, and no reset of the architecture clears it (overdrive_rearm, pending).
+     - The search's clearing resets last four cycles (40 us), a rearm's 128 (1.28 ms); MP1 at 2 um; MP5 at 32/0.16 um and det_rst from a buf_16, so that a 1.5 V trip held 10 ms at ss_cold, which pumps B to about VDD, arms in about 0.54 ms (doc/attempts/rearm.md). A larger burst at ss_cold is still not rearmed (overdrive_rearm, pending).
      - rearm at every corner after 10 ms tripped.
    * - C11
      - The default gmin sets the settled armed levels.
@@ -218,7 +218,7 @@ says so.
    * - W3
      - A 40 us clearing reset may not arm a settled trip at ss_cold with legs fitted.
      - high
-     - The reset sized from arming a cell tripped for 10 ms at ss_cold with the legs fitted. Not met: the rearm bench at ss_cold now finds B pumped above VDD by the held 1.5 V trip, and the cell is not rearmed (rearm pending).
+     - The rearm's reset sized from arming a cell tripped by the 1.5 V burst and held 10 ms at ss_cold with the legs fitted: 0.54 ms measured, 1.28 ms given.
      - rearm at ss_cold.
    * - W4
      - No unit meets a hot-corner edge at code 2 or above together with the ramp at sf.

@@ -11,6 +11,11 @@ module tw_search (
 
   typedef enum logic [2:0] {START, CLEAR, GAP, STEP, KEPT} state_t;
 
+  // A rearm clears a cell that a burst left tripped, with B pumped far above its settled
+  // level; at ss, -40 C that takes about 0.5 ms, so a rearm holds det_rst for 128 cycles.
+  localparam logic [6:0] CLEAR_LAST = 7'd3;
+  localparam logic [6:0] REARM_LAST = 7'd127;
+
   logic [1:0] reset_sync;
   logic [1:0] flag_sync;
   logic [2:0] rearm_sync;
@@ -19,7 +24,8 @@ module tw_search (
   logic       rearm_rise;
   state_t     state;
   logic       last;
-  logic [1:0] count;
+  logic       long_clear;
+  logic [6:0] count;
   logic [1:0] phase;
   logic [4:0] step;
   logic [4:0] next_step;
@@ -53,8 +59,8 @@ module tw_search (
   assign backoff   = (step > 5'd3) ? step - 5'd3 : 5'd0;
 
   // sequence
-  // A clearing reset (CLEAR) holds det_rst for four cycles; last tells
-  // whether the kept code or the step loop follows it. A step pulses
+  // A clearing reset (CLEAR) holds det_rst for four cycles, or 128 after a
+  // rearm; last tells whether the kept code or the step loop follows it. A step pulses
   // det_rst in phase 0 and is sampled by flag_sync[0] at the edge that
   // starts the next step, so step k is judged in phase 1 of step k + 1,
   // which a failure aborts. Step 16 only waits for the verdict on code 15.
@@ -63,7 +69,8 @@ module tw_search (
     if (!ready) begin
       state  <= START;
       last   <= 1'b0;
-      count  <= 2'd0;
+      long_clear <= 1'b0;
+      count  <= 7'd0;
       phase  <= 2'd0;
       step   <= 5'd0;
       det_q  <= 1'b0;
@@ -73,17 +80,18 @@ module tw_search (
         START: begin
           state <= CLEAR;
           last  <= 1'b0;
-          count <= 2'd0;
+          long_clear <= 1'b0;
+          count <= 7'd0;
           det_q <= 1'b1;
         end
 
         CLEAR: begin
-          if (count == 2'd3) begin
+          if (count == (long_clear ? REARM_LAST : CLEAR_LAST)) begin
             if (last) state <= KEPT;
             else      state <= GAP;
             det_q <= 1'b0;
           end else begin
-            count <= count + 2'd1;
+            count <= count + 7'd1;
           end
         end
 
@@ -106,7 +114,8 @@ module tw_search (
               if ((step != 5'd0 && !held) || step == 5'd16) begin
                 state  <= CLEAR;
                 last   <= 1'b1;
-                count  <= 2'd0;
+                long_clear <= 1'b0;
+                count  <= 7'd0;
                 det_q  <= 1'b1;
                 target <= held ? 4'd0 : backoff[3:0];
               end else begin
@@ -129,7 +138,8 @@ module tw_search (
           if (rearm_rise) begin
             state <= CLEAR;
             last  <= 1'b1;
-            count <= 2'd0;
+            long_clear <= 1'b1;
+            count <= 7'd0;
             det_q <= 1'b1;
           end
         end

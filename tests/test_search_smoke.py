@@ -18,6 +18,7 @@ THRESHOLD = 0.9
 NEVER = 16
 SETTLE_LIMIT = 64
 CLEARING = 4
+REARMING = 128
 SIGNALS = ["clk", "rst_n", "rearm", "flag_n", "det_rst", "t0", "t1", "t2", "t3", "done", "event_n"]
 
 # The code lines and det_rst switch on the same clock edge through kit
@@ -57,6 +58,14 @@ class Waves:
         before, after = value[index], value[index + 1]
         fraction = (THRESHOLD - before) / (after - before)
         return self.time[index] + fraction * (self.time[index + 1] - self.time[index])
+
+    def brackets(self, name, rising):
+        """The sample times on either side of each crossing."""
+        value = self.signals[name]
+        high = value > THRESHOLD
+        index = np.nonzero(high[1:] != high[:-1])[0]
+        index = index[high[index + 1] == rising]
+        return self.time[index], self.time[index + 1]
 
     def level(self, name, when):
         return bool(np.interp(when, self.time, self.signals[name]) > THRESHOLD)
@@ -161,12 +170,12 @@ def test_search(tmp_path, logic_build, trip_code, trip_delay, first_fail):
     cycles = np.count_nonzero((clock_rises > reset_rise) & (clock_rises < done_rise))
     assert cycles == expected_cycles(first_fail) < SETTLE_LIMIT
 
-    # pulses: the clearing one, one a step, the final one, the later rearm
+    # pulses: the clearing one, one a step, the final one, the later rearm's
     rises = waves.crossings("det_rst", True)
     falls = waves.crossings("det_rst", False)
     assert len(rises) == len(falls) == steps + 3
     assert np.all(falls > rises)
-    lengths = [CLEARING] + [1] * steps + [CLEARING, CLEARING]
+    lengths = [CLEARING] + [1] * steps + [CLEARING, REARMING]
     assert np.allclose(falls - rises, np.array(lengths) * PERIOD, atol=JITTER)
     for edge in np.concatenate([rises, falls]):
         assert np.min(np.abs(clock_rises - edge)) < JITTER
@@ -205,7 +214,7 @@ def test_search(tmp_path, logic_build, trip_code, trip_delay, first_fail):
     # event_n held high through the search, from the logic's first output
     assert waves.minimum("event_n", 10e-9, done_rise) > THRESHOLD
 
-    # the rearm during the search is ignored, the later one pulses 4 cycles with the kept code
+    # the rearm during the search is ignored, the later one pulses with the kept code after it
     rearm_rises = waves.crossings("rearm", True)
     assert len(rearm_rises) == 2
     assert reset_rise < rearm_rises[0] < done_rise - 4 * PERIOD
@@ -214,15 +223,18 @@ def test_search(tmp_path, logic_build, trip_code, trip_delay, first_fail):
     assert waves.code(waves.time[-1]) == final
 
     # after done the flag passes straight through, clock stopped or not
+    # The stand-in's trip is no breakpoint, so its flag edge can fall inside one step
+    # of up to 50 ns; each event edge is held to the samples around the flag's edge.
     after = done_rise + THROUGH
     assert waves.level("event_n", after) == waves.level("flag_n", after)
     for rising in (False, True):
-        flag_edges = waves.crossings("flag_n", rising)
-        flag_edges = flag_edges[flag_edges > done_rise]
+        flag_before, flag_after = waves.brackets("flag_n", rising)
+        later = flag_after > done_rise
+        flag_before, flag_after = flag_before[later], flag_after[later]
         event_edges = waves.crossings("event_n", rising)
         event_edges = event_edges[event_edges > after]
-        assert len(event_edges) == len(flag_edges)
-        assert np.all((event_edges > flag_edges) & (event_edges < flag_edges + THROUGH))
+        assert len(event_edges) == len(flag_before)
+        assert np.all((event_edges > flag_before) & (event_edges < flag_after + THROUGH))
     assert not waves.level("event_n", waves.time[-1])
     later = flag_falls > done_rise
     if first_fail > final:

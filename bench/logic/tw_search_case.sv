@@ -203,19 +203,19 @@ module tw_search_case #(
     #(PERIOD * 1.1) rst_n = 1'b1;
   endtask
 
-  // rearm after done: one clearing reset, kept code back
+  // rearm after done: one 128-cycle clearing reset, kept code back
   task automatic rearm_after_done(input int length);
     int earlier;
     earlier = pulses;
     pulse_rearm(length);
-    repeat (10) @(negedge clk);
+    repeat (134) @(negedge clk);
     #(SETTLE);
     if (pulses != earlier + 1) begin
       miss($sformatf("rearm gave %0d det_rst pulses, expected 1", pulses - earlier));
       return;
     end
-    if (fall_at - rise_at < 4.0 * PERIOD - EXACT || fall_at - rise_at > 4.0 * PERIOD + EXACT)
-      miss($sformatf("rearm det_rst pulse %.3f us, expected 40 us", (fall_at - rise_at) / 1000.0));
+    if (fall_at - rise_at < 128.0 * PERIOD - EXACT || fall_at - rise_at > 128.0 * PERIOD + EXACT)
+      miss($sformatf("rearm det_rst pulse %.3f us, expected 1280 us", (fall_at - rise_at) / 1000.0));
     if (code !== KEPT)
       miss($sformatf("code %0d after rearm, expected %0d", code, KEPT));
     else if (KEPT != 0 && (code_at - fall_at < PERIOD / 2 - EXACT || code_at - fall_at > PERIOD / 2 + EXACT))

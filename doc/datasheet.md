@@ -37,7 +37,7 @@ Analog top (tripwire):
 |---|---|---|
 | VDD | supply | watched supply, 1.62 to 1.98 V |
 | VSS | supply | watched ground |
-| RST | in | reset of the cell, active high, from det_rst through a kit buffer (sky130_fd_sc_hd__buf_8) |
+| RST | in | reset of the cell, active high, from det_rst through a kit buffer (sky130_fd_sc_hd__buf_16); MP5 draws its current from it while a tripped cell clears, and its sag comes off A |
 | T0 to T3 | in | trim code, T0 the least significant bit, from code[3:0] through kit buffers (sky130_fd_sc_hd__buf_2) |
 | FLAG_N | out | detector flag, low after a trip; drives one kit buffer input and 20 fF |
 
@@ -59,11 +59,12 @@ Search logic (tw_search):
 | item | value |
 |---|---|
 | clock | 100 kHz (10 us) |
-| clearing reset (first, final, rearm) | det_rst high for 4 cycles at code 0 |
+| clearing reset (first, final) | det_rst high for 4 cycles at code 0 |
+| rearm's clearing reset | det_rst high for 128 cycles (1.28 ms) at code 0, long enough to clear a 1.5 V trip held at ss_cold |
 | search step | det_rst high for 1 cycle at code 0, the code half a cycle after release, sampled 1.5 cycles later |
 | first failure at code k | done after 17 + 3k rising clock edges from rst_n |
 | no failing code | done after 62 rising clock edges (the worst case; the limit is 64) |
-| rearm | the kept code is back 70 us after a rearm that rises between two clock edges |
+| rearm | the kept code is back 1.31 ms after a rearm that rises between two clock edges |
 
 ## Operating conditions
 

@@ -68,7 +68,8 @@ search stopped at code 0 with a cell that never armed. det_rst, from a kit buf_2
 MP5 (8 um) conducts from RST into A while MN4 still holds A down, and the buffer's pull-up could
 not carry that current. With A at 0.35 V MN2 stays off and B cannot fall. Fix: det_rst is driven
 by a kit buf_8; the search then arms the cell at ss_cold (done after 62.4 cycles, code 0). The
-IP's RST pin therefore needs a driver of about a buf_8's strength, which the datasheet states.
+rearm of a burst's trip later needed RST higher still, and det_rst now comes from a buf_16
+(below); the datasheet states the driver.
 
 ## Wiring capacitance of the drawn core
 
@@ -122,8 +123,30 @@ leaves B at 1.63 V and lifts A to 0.27 V in the reset; 16 um and MN5 at 4.5 um g
 result: a diode-connected MP5 cannot lift A above RST less its own threshold, about 0.5 V
 at ss_cold, where MN2 still does not conduct. The reset unit of the architecture acts on A and D
 only, so nothing clears a B pumped above the supply at -40 C; rearm stays unmet at ss_cold and
-the case stands in the pending list (overdrive_rearm). The bench no longer prints drops when the
+the case stood in the pending list. The bench no longer prints drops when the
 flag never rose after the release, since there is no hold to judge.
+
+Fix, for the row's 1.5 V burst: MN2 does conduct, below its threshold, once A reaches about
+0.45 V, so B can be taken off slowly, and the rearm's reset is not bound by the search's cycle
+count. MP5 went to 32/0.16 um, det_rst to a buf_16, and a rearm holds det_rst for 128 cycles
+(1.28 ms) where the search's clearing resets keep four. A scratch copy of the rearm schedule on
+the analog top alone (extracted core, not committed) armed the cell 0.54 ms into the reset, and
+the rearm bench at ss_cold then read high_ns 0 and no drop (`signoff sim signoff/tripwire.toml
+rearm --corner ss_cold`, extracted core). The RST level decides as much as MP5's width: with a
+buf_8 (RST 1.43 V) a 24 um MP5 never armed the cell in 2 ms, with a buf_12 (1.50 V) it took
+1.26 ms and with a buf_16 0.50 ms. The scan and its costs are in doc/attempts/rearm.md. A larger
+burst pumps B further (1.80 V after 1.6 V), and that cell is still not rearmed at ss_cold; it
+stays in the pending list (overdrive_rearm).
+
+## Standby was MP5's leakage
+
+MP5 at 0.15 um leaks from A into RST, which sits at 0 V between resets, and so discharges A in
+the millisecond before the standby window; the lower A opens MP4, whose current is most of the
+standby figure. Widening MP5 to 32 um at 0.15 um raised standby at tt from 67.6 to 105.2 nA
+(`signoff sim signoff/tripwire.toml quiet --corner tt --samples 0`, extracted core). At 0.16 um
+MP5 leaks about a tenth as much (2.8 pA against 19 pA for 12 um at A = 1.28 V, tt, from a
+kit-model operating point) and keeps 70 % of its current at ss, -40 C; the same run then read
+0.60 nA, with A at 1.50 V instead of 1.29 V at the end of the window.
 
 ## The widened cell at power-up at ss_cold
 
@@ -134,8 +157,8 @@ counted as trips. With the core extracted the final clearing reset armed it, lat
 12 um instead of 8. The schematic search still sees code 0 fail (settle_cycles 17.4), but the
 final clearing reset arms the cell and quiet counts no trip; extracted, no code fails
 (settle_cycles 62.4). It keeps the 1.5 V catch at both cold corners (doc/attempts/catch.md,
-attempt 8). MP5 draws its current from RST, so the det_rst driver (a buf_8 in the benches)
-carries more while the cell arms.
+attempt 8). MP5 draws its current from RST, so the det_rst driver (a buf_8 in the benches then,
+a buf_16 now) carries more while the cell arms.
 
 ## Coarse step between bursts
 

@@ -1,0 +1,90 @@
+# Attempts on the rearm rows (rearm, rearm_hold) at ss_cold
+
+At ss_cold the rearm bench's 1.5 V burst leaves the cell tripped with B pumped to about 1.6 V,
+at the 1.62 V supply. Through the clearing reset MN4, with B on its gate, holds A down against
+MP5, and MN2 then conducts only below its threshold, so B falls slowly or not at all. The reset
+lifts A to at most RST less MP5's threshold (0.87 V at ss, -40 C and 0.15 um), so the levers are
+the RST level, MP5's strength, MN4's strength and the length of the reset. Each of them is traded
+against the 1.5 V catch at fs_cold, which has under 1 % of margin, and MP5 against standby.
+
+## Attempt 1: wider diodes within the 40 us clearing reset
+
+MP5 at 12 and 16 um and MN5 at 4.5 um, det_rst from a kit buf_8, 40 us reset (whole circuit,
+extracted core, `signoff sim signoff/tripwire.toml rearm --corner ss_cold`). A stayed at 0.27 V
+and the flag stayed low for the 205 us after the release in every variant.
+
+## Attempt 2: a scan of the reset unit, its driver and the reset length
+
+A scratch deck (not committed) repeats the rearm bench's stimulus on the analog top alone:
+supplies through 1 ohm and 1 nH, RST from a kit buffer, the extracted core, power-up and a
+100 us reset, the 1.5 V burst of positive polarity at 200 us, a hold of 200 us or 10 ms, then
+a clearing reset of up to 2 ms, ss_cold unless stated. Arming time is from the rise of RST to
+B falling through half the supply. B did not creep over the 10 ms hold (1.589 V against 1.592 V
+after 200 us), so most rows hold 200 us.
+
+| MP5 W/L (um) | MN4 L (um) | RST driver | B before the reset | arming time |
+|---|---|---|---|---|
+| 12/0.15 (then committed) | 0.6 | buf_8 | 1.59 V | none in 2 ms (A 0.27 V, RST 1.45 V) |
+| 12/0.15 | 0.6 | buf_16 | 1.59 V | none in 2 ms after a 10 ms hold (A 0.34 V) |
+| 16/0.15 | 0.6 | buf_16 | 1.58 V | 1.6 ms |
+| 20/0.15 | 0.6 | buf_16 | 1.57 V | 0.84 ms |
+| 24/0.15 | 0.6 | buf_8 | 1.56 V | none in 2 ms (RST 1.43 V) |
+| 24/0.15 | 0.6 | buf_12 | 1.56 V | 1.26 ms (RST 1.50 V) |
+| 24/0.15 | 0.6 | buf_16 | 1.55 V | 0.50 ms (10 ms hold) |
+| 28/0.15 | 0.6 | buf_16 | 1.54 V | 0.32 ms |
+| 32/0.15 | 0.6 | buf_16 | 1.50 V | 0.19 ms (10 ms hold) |
+| 40/0.15 | 0.6 | buf_16 | 1.41 V | 70 us (10 ms hold) |
+| 48/0.15 | 0.6 | buf_16 | 1.23 V | 12 us |
+| 24/0.16 | 0.6 | buf_16 | 1.57 V | 1.2 ms |
+| 32/0.16 | 0.6 | buf_16 | 1.54 V | 0.54 ms |
+| 36/0.16 | 0.6 | buf_16 | 1.50 V | 0.35 ms |
+| 40/0.16 | 0.6 | buf_16 | 1.46 V | 0.22 ms |
+| 16/0.15 | 1 | buf_16 | 1.18 V | 16 us |
+| 24/0.15 | 1 | buf_16 | 1.07 V | 3 us |
+| 32/0.15 | 0.8 | buf_16 | 1.09 V | 4 us |
+| 24/0.15 | 0.8 | buf_16 | 1.36 V | none in 40 us (A 0.50 V) |
+
+A larger MP5, or a shorter MN4, also lowers the level to which the burst pumps B, since A then
+recovers between the peaks and MN2 takes some charge off B. The RST driver matters as much as
+MP5: its sag comes off A one for one.
+
+The costs, from tools/bisect.py on the code-map core deck (extracted core, code 0, 1 ms after
+the clearing reset, RST from a buf_16, 0.5 % steps) and from the scratch deck at tt (supply
+current 1 ms after a reset):
+
+| MP5 W/L (um) | MN4 L (um) | fs_cold, + / - | tt supply current 1 ms after reset |
+|---|---|---|---|
+| 12/0.15 | 0.6 | 1.485 / 1.478 V | 62.6 nA |
+| 20/0.15 | 0.6 | 1.485 / 1.481 V | |
+| 24/0.15 | 0.6 | 1.489 / 1.485 V | |
+| 28/0.15 | 0.6 | 1.490 / 1.490 V | |
+| 32/0.15 | 0.6 | 1.493 / 1.489 V | 104.5 nA (105.2 nA in the quiet bench) |
+| 40/0.15 | 0.6 | 1.501 / 1.493 V (0.8 % steps) | |
+| 48/0.15 | 0.6 | 1.509 / 1.501 V (0.8 % steps) | |
+| 32/0.16 | 0.6 | 1.495 / 1.490 V | 1.3 nA (0.60 nA in the quiet bench) |
+| 36/0.16 | 0.6 | 1.497 / 1.490 V | 1.3 nA |
+| 40/0.16 | 0.6 | 1.503 / 1.497 V | 1.4 nA |
+| 16/0.15 | 1 | 1.509 / 1.509 V (2 % steps, RST from a buf_2) | |
+| 32/0.15 | 0.8 | 1.509 / 1.509 V (2 % steps, RST from a buf_2) | |
+
+MP5's drain junction ties A to VDD and costs the fs_cold catch with its width, and a longer MN4
+weakens the trip side; the variants that arm within the 40 us reset lose 1.5 V at fs_cold.
+Standby was MP5's own leakage: at 0.15 um it discharges A from RST's side within the 1 ms before
+the standby window, and the lower A opens MP4. At 0.16 um MP5 leaks about a tenth as much
+(19 pA against 2.8 pA for 12 um at A = 1.28 V, tt) and keeps 70 % of its current at ss_cold.
+
+## Attempt 3 (kept): MP5 32/0.16 um, det_rst from a buf_16, a 128-cycle rearm
+
+The search's first and final clearing resets stay at four cycles (the settle row); a rearm's
+reset lasts 128 cycles (1.28 ms), 2.4 times the 0.54 ms the scratch deck measured. The rearm
+bench at ss_cold then meets both rows: high_ns 0 and drops 0, extracted core (`signoff sim
+signoff/tripwire.toml rearm --corner ss_cold`). The quiet bench at tt reads 0.60 nA of standby
+(`signoff sim signoff/tripwire.toml quiet --corner tt --samples 0`). The scratch deck puts the
+1.5 V catch at fs_cold at 1.495 / 1.490 V and at ss_cold at 1.396 / 1.401 V.
+
+## What stays open
+
+A burst larger than the row's 1.5 V at ss_cold pumps B further: 1.80 V after 1.6 V, 2.04 V
+after 1.8 V and 2.30 V after 2 V (scratch deck), and the 1.28 ms rearm clears none of these
+(A stays at 0.33 to 0.36 V). No diode reset of the architecture clears such a B at -40 C
+without costing the fs_cold catch, so the case stays in the pending list (overdrive_rearm).
