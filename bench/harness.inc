@@ -18,7 +18,9 @@ rrst rstn_src rst_n 50
 rrearm rearm_src rearm 50
 xlogic vdd_pin vss_pin clk rst_n rearm flag_search det_rst t0 t1 t2 t3 done event_n tw_search_logic
 
-* the flag reaches the search only until done: a receiver toggled by supply
-* ringing makes the icarus shim step back in time, which voids the run
-xflag_mask done flag_buf vss_pin vss_pin vdd_pin vdd_pin flag_search sky130_fd_sc_hd__and2b_1
+* the flag reaches the search only until done and, after it, while det_rst is high (a rearm
+* ends once the flag reads high): a receiver toggled by supply ringing makes the icarus shim
+* step back in time, which voids the run, and no burst falls inside a reset
+xflag_gate det_rst done vss_pin vss_pin vdd_pin vdd_pin flag_shut sky130_fd_sc_hd__and2b_1
+xflag_mask flag_shut flag_buf vss_pin vss_pin vdd_pin vdd_pin flag_search sky130_fd_sc_hd__and2b_1
 cevent event_n vss_pin 20f

@@ -4,13 +4,14 @@ quiet: 250 mV bursts fresh after rearms, the supply ramp, standby, then a 1.5 V 
 
 * schedule on the 100 kHz clock (rising edges every 10 us from 10 us)
 * A rearm that rises between two edges is seen two edges later, holds det_rst for rc
-* cycles and applies the kept code on the next falling edge: rk after the rearm.
+* cycles and applies the kept code on the next falling edge: rk after the rearm. The cell
+* is armed at each rearm here, so the flag reads high throughout and rc is the least, four.
 * The search has ended by 661 us at the latest.
 .param f=60e6 th=1e7 slew=36e3
 .param tp={atan(2*3.141592653589793*f/th)/(2*3.141592653589793*f)}
 .param small={0.25/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
 .param big={1.5/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
-.param rc=128 rk={(rc+3)*10u}
+.param rc=4 rk={(rc+3)*10u}
 .param r1=705u r2={r1+rk+30u} tr0={r2+rk+25u} r3={tr0+45u}
 .param tb1={r1+rk+100n} tb2={r2+rk+100n}
 .param t1={tr0+(vdd-1.62)/slew+1n} t2={t1+0.36/slew} t3={t2+0.36/slew} t4={t3+(vdd-1.62)/slew+1n}

@@ -3,13 +3,14 @@ rearm: power-up, search, a trip, 10 ms tripped, rearm and a hold with the kept c
 .include $ROOT/bench/tw_search_logic.inc
 
 * schedule on the 100 kHz clock; the search has ended by 661 us
-* The rearm rises between two edges, det_rst rises two edges later and holds for the rearm's
-* 128 cycles, and the kept code returns half a cycle after the release.
-.param f=60e6 th=1e7 tb=700u rr=10.705m rc=128
-.param release={rr+25u+rc*10u}
+* The rearm rises between two edges and det_rst rises two edges later. It falls once the flag
+* has read high at two edges, after 4 to 512 cycles, and the kept code returns half a cycle
+* later; the run goes on 200 us past the latest release.
+.param f=60e6 th=1e7 tb=700u rr=10.705m rc=512
+.param release_last={rr+25u+rc*10u}
 .param tp={atan(2*3.141592653589793*f/th)/(2*3.141592653589793*f)}
 .param trip={1.5/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
-.param tstop={release+5u+200u}
+.param tstop={release_last+5u+200u}
 .csparam tb={tb} rr={rr} tstop={tstop}
 
 * power-up over 10 us from 50 mV (ngspice finds no operating point at 0 V at ss, -40 C),
@@ -24,11 +25,11 @@ vclk2 clk_mid 0 pulse(0 {vdd} {rr-15u} 1n 1n 4.999u 10u {rc+8})
 vrst rstn_src 0 pwl(0 0 21u 0 21.001u {vdd})
 vrearm rearm_src 0 pwl(0 0 {rr} 0 {rr+1n} {vdd} {rr+10u} {vdd} {rr+10.001u} 0)
 
-* fine steps through the burst and the release
+* fine steps through the burst
+* The release comes only after the flag has read high, so high_ns needs no fine steps there;
+* a drop after it is sticky and seen at any step.
 vfine1 fine1 0 pulse(0 1 {tb-5n} 0.25n 0.25n 0.25n 1n 500)
-vfine2 fine2 0 pulse(0 1 {release-5n} 0.25n 0.25n 0.25n 1n 500)
 rfine1 fine1 0 1meg
-rfine2 fine2 0 1meg
 
 .include $ROOT/bench/harness.inc
 

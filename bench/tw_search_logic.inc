@@ -20,8 +20,8 @@ aout [det_rst_d t0_d t1_d t2_d t3_d done_d event_n_d] [det_rst_a t0_a t1_a t2_a 
 
 * kit drivers
 * det_rst drives mp5 against mn4 while a tripped cell clears, and a at most follows it less
-* mp5's threshold. At ss_cold a buf_8 sagged to 1.43 V and a buf_12 to 1.50 V, where a rearm
-* took 3 and 1.3 ms; det_rst gets a buf_16.
+* mp5's threshold. At ss_cold a buf_8 sagged to 1.43 V, where a rearm did not clear a trip in
+* 2 ms, and a buf_12 to 1.50 V, where it took 1.3 ms; det_rst gets a buf_16.
 xdet_rst det_rst_a VSS VSS VDD VDD DET_RST sky130_fd_sc_hd__buf_16
 xt0 t0_a VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_2
 xt1 t1_a VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_2

@@ -167,7 +167,7 @@ says so.
    * - C10
      - The diode reset arms the cell at ss_cold only slowly.
      - high
-     - The search's clearing resets last four cycles (40 us), a rearm's 128 (1.28 ms); MP1 at 2 um; MP5 at 32/0.16 um and det_rst from a buf_16, so that a 1.5 V trip held 10 ms at ss_cold, which pumps B to about VDD, arms in about 0.54 ms (doc/attempts/rearm.md). A larger burst at ss_cold is still not rearmed (overdrive_rearm, pending).
+     - The search's clearing resets last four cycles (40 us); a rearm's lasts until the flag has read high at two clock edges, from four up to 512 cycles (5.12 ms); MP1 at 2 um; MP5 at 20/0.16 um and det_rst from a buf_16, so that a 1.5 V trip held 10 ms at ss_cold, which pumps B to about VDD, arms in about 2 ms (doc/attempts/rearm.md). A larger burst at ss_cold is still not rearmed (overdrive_rearm, pending).
      - rearm at every corner after 10 ms tripped.
    * - C11
      - The default gmin sets the settled armed levels.
@@ -218,7 +218,7 @@ says so.
    * - W3
      - A 40 us clearing reset may not arm a settled trip at ss_cold with legs fitted.
      - high
-     - The rearm's reset sized from arming a cell tripped by the 1.5 V burst and held 10 ms at ss_cold with the legs fitted: 0.54 ms measured, 1.28 ms given.
+     - The rearm's reset sized from arming a cell tripped by the 1.5 V burst and held 10 ms at ss_cold with the legs fitted: about 2 ms measured; the reset ends once the flag reads high, at most 5.12 ms.
      - rearm at ss_cold.
    * - W4
      - No unit meets a hot-corner edge at code 2 or above together with the ramp at sf.

@@ -11,10 +11,12 @@ module tw_search (
 
   typedef enum logic [2:0] {START, CLEAR, GAP, STEP, KEPT} state_t;
 
-  // A rearm clears a cell that a burst left tripped, with B pumped far above its settled
-  // level; at ss, -40 C that takes about 0.5 ms, so a rearm holds det_rst for 128 cycles.
-  localparam logic [6:0] CLEAR_LAST = 7'd3;
-  localparam logic [6:0] REARM_LAST = 7'd127;
+  // A burst can leave B pumped to about VDD, and at ss, -40 C a rearm then clears the cell
+  // only after about 2 ms, while a longer reset lowers D and costs the catch at fs, -40 C.
+  // So a rearm's reset lasts at least four cycles and ends once the flag has read high at
+  // two edges in a row, or after 512 cycles.
+  localparam logic [8:0] CLEAR_LAST = 9'd3;
+  localparam logic [8:0] REARM_LAST = 9'd511;
 
   logic [1:0] reset_sync;
   logic [1:0] flag_sync;
@@ -24,8 +26,10 @@ module tw_search (
   logic       rearm_rise;
   state_t     state;
   logic       last;
-  logic       long_clear;
-  logic [6:0] count;
+  logic       rearming;
+  logic       armed_seen;
+  logic       clear_end;
+  logic [8:0] count;
   logic [1:0] phase;
   logic [4:0] step;
   logic [4:0] next_step;
@@ -56,11 +60,13 @@ module tw_search (
   assign rearm_rise = rearm_sync[1] && !rearm_sync[2];
 
   assign next_step = step + 5'd1;
+  assign clear_end = rearming ? (count >= CLEAR_LAST && held && armed_seen) || count == REARM_LAST
+                              : count == CLEAR_LAST;
   assign backoff   = (step > 5'd3) ? step - 5'd3 : 5'd0;
 
   // sequence
-  // A clearing reset (CLEAR) holds det_rst for four cycles, or 128 after a
-  // rearm; last tells whether the kept code or the step loop follows it. A step pulses
+  // A clearing reset (CLEAR) holds det_rst for four cycles, a rearm's until
+  // clear_end; last tells whether the kept code or the step loop follows it. A step pulses
   // det_rst in phase 0 and is sampled by flag_sync[0] at the edge that
   // starts the next step, so step k is judged in phase 1 of step k + 1,
   // which a failure aborts. Step 16 only waits for the verdict on code 15.
@@ -69,8 +75,9 @@ module tw_search (
     if (!ready) begin
       state  <= START;
       last   <= 1'b0;
-      long_clear <= 1'b0;
-      count  <= 7'd0;
+      rearming <= 1'b0;
+      armed_seen <= 1'b0;
+      count  <= 9'd0;
       phase  <= 2'd0;
       step   <= 5'd0;
       det_q  <= 1'b0;
@@ -80,18 +87,19 @@ module tw_search (
         START: begin
           state <= CLEAR;
           last  <= 1'b0;
-          long_clear <= 1'b0;
-          count <= 7'd0;
+          rearming <= 1'b0;
+          count <= 9'd0;
           det_q <= 1'b1;
         end
 
         CLEAR: begin
-          if (count == (long_clear ? REARM_LAST : CLEAR_LAST)) begin
+          armed_seen <= held;
+          if (clear_end) begin
             if (last) state <= KEPT;
             else      state <= GAP;
             det_q <= 1'b0;
           end else begin
-            count <= count + 7'd1;
+            count <= count + 9'd1;
           end
         end
 
@@ -114,8 +122,8 @@ module tw_search (
               if ((step != 5'd0 && !held) || step == 5'd16) begin
                 state  <= CLEAR;
                 last   <= 1'b1;
-                long_clear <= 1'b0;
-                count  <= 7'd0;
+                rearming <= 1'b0;
+                count  <= 9'd0;
                 det_q  <= 1'b1;
                 target <= held ? 4'd0 : backoff[3:0];
               end else begin
@@ -138,8 +146,9 @@ module tw_search (
           if (rearm_rise) begin
             state <= CLEAR;
             last  <= 1'b1;
-            long_clear <= 1'b1;
-            count <= 7'd0;
+            rearming <= 1'b1;
+            armed_seen <= 1'b0;
+            count <= 9'd0;
             det_q <= 1'b1;
           end
         end

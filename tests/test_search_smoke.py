@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,6 @@ THRESHOLD = 0.9
 NEVER = 16
 SETTLE_LIMIT = 64
 CLEARING = 4
-REARMING = 128
 SIGNALS = ["clk", "rst_n", "rearm", "flag_n", "det_rst", "t0", "t1", "t2", "t3", "done", "event_n"]
 
 # The code lines and det_rst switch on the same clock edge through kit
@@ -152,10 +152,23 @@ CASES = [
 ]
 
 
-@pytest.mark.parametrize("trip_code, trip_delay, first_fail", CASES)
-def test_search(tmp_path, logic_build, trip_code, trip_delay, first_fail):
+@pytest.fixture(scope="session")
+def runs(logic_build, tmp_path_factory):
+    """Every case's simulation, started together, one ngspice thread each."""
     assert logic_build.is_file()
-    waves = simulate(tmp_path, trip_code, trip_delay)
+    pool = ThreadPoolExecutor(max_workers=min(len(CASES), os.cpu_count() or 1))
+    futures = {}
+    for case in CASES:
+        trip_code, trip_delay, _ = case.values
+        folder = tmp_path_factory.mktemp(case.id)
+        futures[(trip_code, trip_delay)] = pool.submit(simulate, folder, trip_code, trip_delay)
+    yield futures
+    pool.shutdown(wait=True)
+
+
+@pytest.mark.parametrize("trip_code, trip_delay, first_fail", CASES)
+def test_search(runs, trip_code, trip_delay, first_fail):
+    waves = runs[(trip_code, trip_delay)].result()
     final = expected_code(first_fail)
     steps = expected_steps(first_fail)
 
@@ -170,12 +183,13 @@ def test_search(tmp_path, logic_build, trip_code, trip_delay, first_fail):
     cycles = np.count_nonzero((clock_rises > reset_rise) & (clock_rises < done_rise))
     assert cycles == expected_cycles(first_fail) < SETTLE_LIMIT
 
-    # pulses: the clearing one, one a step, the final one, the later rearm's
+    # pulses: the clearing one, one a step, the final one, the later rearm's, which ends
+    # after four cycles since the stand-in's flag rises with det_rst
     rises = waves.crossings("det_rst", True)
     falls = waves.crossings("det_rst", False)
     assert len(rises) == len(falls) == steps + 3
     assert np.all(falls > rises)
-    lengths = [CLEARING] + [1] * steps + [CLEARING, REARMING]
+    lengths = [CLEARING] + [1] * steps + [CLEARING, CLEARING]
     assert np.allclose(falls - rises, np.array(lengths) * PERIOD, atol=JITTER)
     for edge in np.concatenate([rises, falls]):
         assert np.min(np.abs(clock_rises - edge)) < JITTER

@@ -2,7 +2,7 @@
 
 module tw_search_bench;
 
-  localparam real WATCHDOG = 5.0e6;  // ns, whole bench
+  localparam real WATCHDOG = 8.0e6;  // ns, whole bench
 
   logic clk = 1'b0;
   always #5000 clk = ~clk;  // 100 kHz
@@ -25,6 +25,8 @@ module tw_search_bench;
   tw_search_case #(.NAME("rearm_mid"),      .FAIL_CODE(9), .KEPT(7), .CYCLES(44)) rearm_mid      (.clk(clk));
   tw_search_case #(.NAME("reset_mid"),      .FAIL_CODE(9), .KEPT(7), .CYCLES(44)) reset_mid      (.clk(clk));
   tw_search_case #(.NAME("after_done"),     .FAIL_CODE(9), .KEPT(7), .CYCLES(44)) after_done     (.clk(clk));
+  tw_search_case #(.NAME("rearm_slow"),     .FAIL_CODE(9), .KEPT(7), .CYCLES(44)) rearm_slow     (.clk(clk));
+  tw_search_case #(.NAME("rearm_stuck"),    .FAIL_CODE(9), .KEPT(7), .CYCLES(44)) rearm_stuck    (.clk(clk));
   tw_search_case #(.NAME("corrupt_x"),      .FAIL_CODE(9), .KEPT(7), .CYCLES(44)) corrupt_x      (.clk(clk));
   tw_search_case #(.NAME("corrupt_values"), .FAIL_CODE(9), .KEPT(7), .CYCLES(44)) corrupt_values (.clk(clk));
 
@@ -66,6 +68,16 @@ module tw_search_bench;
         after_done.burst_after_done();
       end
       begin
+        rearm_slow.start();
+        rearm_slow.finish_search();
+        rearm_slow.rearm_slow(50);
+      end
+      begin
+        rearm_stuck.start();
+        rearm_stuck.finish_search();
+        rearm_stuck.rearm_slow(-1);
+      end
+      begin
         corrupt_x.start();
         corrupt_x.finish_search();
         corrupt_x.corrupt(1'b1);
@@ -92,16 +104,20 @@ module tw_search_bench;
     rearm_mid.report();
     reset_mid.report();
     after_done.report();
+    rearm_slow.report();
+    rearm_stuck.report();
     corrupt_x.report();
     corrupt_values.report();
 
     failures = fail_0.misses + fail_1.misses + fail_2.misses + fail_9.misses
              + fail_15.misses + fail_none.misses + late_trip.misses + after_edge.misses
              + rearm_mid.misses + reset_mid.misses + after_done.misses
+             + rearm_slow.misses + rearm_stuck.misses
              + corrupt_x.misses + corrupt_values.misses;
     x_outputs = fail_0.unknowns + fail_1.unknowns + fail_2.unknowns + fail_9.unknowns
               + fail_15.unknowns + fail_none.unknowns + late_trip.unknowns + after_edge.unknowns
               + rearm_mid.unknowns + reset_mid.unknowns + after_done.unknowns
+              + rearm_slow.unknowns + rearm_stuck.unknowns
               + corrupt_x.unknowns + corrupt_values.unknowns;
     $display("COUNT failures %0d", failures);
     $display("COUNT x_outputs %0d", x_outputs);

@@ -23,6 +23,7 @@ module tw_search_case #(
   real        vdd   = 1.8;
   real        vss   = 0.0;
   logic       flag_n;
+  logic       stuck = 1'b0;   // holds the flag low, as a cell that clears slowly
   logic       det_rst;
   logic [3:0] code;
   logic       done;
@@ -32,7 +33,7 @@ module tw_search_case #(
     .clk     (clk),
     .rst_n   (rst_n),
     .rearm   (rearm),
-    .flag_n  (flag_n),
+    .flag_n  (flag_n && !stuck),
     .det_rst (det_rst),
     .code    (code),
     .done    (done),
@@ -203,25 +204,55 @@ module tw_search_case #(
     #(PERIOD * 1.1) rst_n = 1'b1;
   endtask
 
-  // rearm after done: one 128-cycle clearing reset, kept code back
+  // rearm after done: one four-cycle clearing reset, kept code back
   task automatic rearm_after_done(input int length);
     int earlier;
     earlier = pulses;
     pulse_rearm(length);
-    repeat (134) @(negedge clk);
+    repeat (10) @(negedge clk);
     #(SETTLE);
     if (pulses != earlier + 1) begin
       miss($sformatf("rearm gave %0d det_rst pulses, expected 1", pulses - earlier));
       return;
     end
-    if (fall_at - rise_at < 128.0 * PERIOD - EXACT || fall_at - rise_at > 128.0 * PERIOD + EXACT)
-      miss($sformatf("rearm det_rst pulse %.3f us, expected 1280 us", (fall_at - rise_at) / 1000.0));
+    if (fall_at - rise_at < 4.0 * PERIOD - EXACT || fall_at - rise_at > 4.0 * PERIOD + EXACT)
+      miss($sformatf("rearm det_rst pulse %.3f us, expected 40 us", (fall_at - rise_at) / 1000.0));
     if (code !== KEPT)
       miss($sformatf("code %0d after rearm, expected %0d", code, KEPT));
     else if (KEPT != 0 && (code_at - fall_at < PERIOD / 2 - EXACT || code_at - fall_at > PERIOD / 2 + EXACT))
       miss($sformatf("kept code back %.3f us after release, expected 5 us", (code_at - fall_at) / 1000.0));
     if (done !== 1'b1)
       miss($sformatf("done %b after rearm", done));
+  endtask
+
+  // rearm after done of a cell whose flag stays low for some cycles of the reset
+  // (low_cycles < 0: for good); the reset ends at the fourth edge after the flag
+  // rises, or after 512 cycles
+  task automatic rearm_slow(input int low_cycles);
+    int earlier;
+    real expected;
+    earlier = pulses;
+    stuck = 1'b1;
+    pulse_rearm(1);
+    wait (det_rst === 1'b1);
+    if (low_cycles >= 0) begin
+      repeat (low_cycles) @(posedge clk);
+      #(PERIOD / 2) stuck = 1'b0;
+      expected = (low_cycles + 4.0) * PERIOD;
+    end else begin
+      expected = 512.0 * PERIOD;
+    end
+    wait (det_rst === 1'b0);
+    stuck = 1'b0;
+    repeat (2) @(negedge clk);
+    #(SETTLE);
+    if (pulses != earlier + 1)
+      miss($sformatf("slow rearm gave %0d det_rst pulses, expected 1", pulses - earlier));
+    else if (fall_at - rise_at < expected - EXACT || fall_at - rise_at > expected + EXACT)
+      miss($sformatf("slow rearm det_rst pulse %.3f us, expected %.3f us", (fall_at - rise_at) / 1000.0,
+                     expected / 1000.0));
+    if (code !== KEPT)
+      miss($sformatf("code %0d after slow rearm, expected %0d", code, KEPT));
   endtask
 
   // supply burst after done: the flag reaches event_n

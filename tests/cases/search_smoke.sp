@@ -8,8 +8,8 @@ search logic smoke test in ngspice with the kit buffers
 .param rearm_time=85u
 .param rearm_after=637u
 .param rearm_width=20u
-.param event_time=2025u
-.param clock_cycles=202
+.param event_time=725u
+.param clock_cycles=72
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/continuous/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -20,10 +20,9 @@ vdd vdd 0 1.8
 vss vss 0 0
 
 * bench drivers
-* schedule: rising clock edges at 10.5 ns + n periods, the last at 2.01 ms;
+* schedule: rising clock edges at 10.5 ns + n periods, the last at 710 us;
 * rst_n rises between edges, so done rises by 635 us at the latest; the
-* first rearm falls inside every search, the second after every search, and its
-* 128-cycle reset ends by 1.94 ms.
+* first rearm falls inside every search, the second after every search.
 vclk clk_source 0 pulse(0 1.8 10n 1n 1n {period / 2 - 1n} {period} {clock_cycles})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {rst_time} 0 {rst_time + 1n} 1.8)
@@ -57,7 +56,7 @@ cflag flag_n 0 1p
 .control
 set num_threads=1
 * the 50 ns maximum step places a trip within 50 ns; edges get breakpoints
-tran 1u 2035u 0 50n
+tran 1u 735u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata search_smoke.txt v(clk) v(rst_n) v(rearm) v(flag_n) v(det_rst) v(t0) v(t1) v(t2) v(t3) v(done) v(event_n)

@@ -45,9 +45,9 @@ below shows which, and signoff/pending gives the reasons.
 |---|---|---|
 | clk | in | bench clock, 100 kHz; it may stop once done is high, and must run again for a rearm |
 | rst_n | in | active-low reset, synchronised by two flip-flops; a rising edge starts the search, and low clears every register |
-| rearm | in | synchronised by three flip-flops; a rising edge after done runs one clearing reset and reapplies the kept code; ignored during the search and during a clearing reset |
+| rearm | in | synchronised by three flip-flops; a rising edge after done runs one clearing reset, which lasts until the cell reads armed, and reapplies the kept code; ignored during the search and during a clearing reset |
 | flag_n | in | raw detector flag (FLAG_N through a kit buffer), synchronised by two flip-flops |
-| det_rst | out | reset pulse to the cell: four cycles for the search's clearing resets (first, final), 128 for a rearm, one cycle for a search step |
+| det_rst | out | reset pulse to the cell: four cycles for the search's clearing resets (first, final); for a rearm at least four, ending at the edge after the flag has read high at two edges, at most 512 (5.12 ms); one cycle for a search step |
 | code[3:0] | out | trim code; 0 is the bare cell, 15 the most sensitive. It is 0 while det_rst is high and for the half cycle after each release, and changes on the falling clock edge |
 | done | out | rises on the falling edge that applies the kept code and stays high until rst_n |
 | event_n | out | the processor's flag: flag_n while done is high, held high during the search; combinational, so it works with the clock stopped |

@@ -26,7 +26,10 @@ While armed, node B of the cell is held at VSS and FLAG_N is high. Ringing on VD
 through the wide p devices, MN1 pulls B up, and the cell regenerates into its detected state. The
 Schmitt trigger on B then pulls FLAG_N low, and it stays low until the next reset. The processor
 sees the event on event_n, re-runs its own reset procedure and pulses rearm, which clears the cell
-with a four-cycle reset and reapplies the kept code. A recovery after a supply upset goes through
+and reapplies the kept code. The rearm's reset lasts until the flag has read high at two clock
+edges, from four cycles up to 512 (5.12 ms): a burst leaves B pumped to about VDD, and at ss_cold
+MP5 then lifts A only to where MN2 conducts below its threshold, so the cell clears only after
+about 2 ms, while a reset held that long at fs_cold would leave D low and cost the catch. A recovery after a supply upset goes through
 rst_n, which reruns the search, because the kept code is held in flip-flops on the watched rail.
 
 ## Pins
@@ -60,11 +63,11 @@ Search logic (tw_search):
 |---|---|
 | clock | 100 kHz (10 us) |
 | clearing reset (first, final) | det_rst high for 4 cycles at code 0 |
-| rearm's clearing reset | det_rst high for 128 cycles (1.28 ms) at code 0, long enough to clear a 1.5 V trip held at ss_cold |
+| rearm's clearing reset | det_rst high at code 0 for at least 4 cycles, until the flag has read high at two clock edges (the fourth edge after it rises), at most 512 cycles (5.12 ms) |
 | search step | det_rst high for 1 cycle at code 0, the code half a cycle after release, sampled 1.5 cycles later |
 | first failure at code k | done after 17 + 3k rising clock edges from rst_n |
 | no failing code | done after 62 rising clock edges (the worst case; the limit is 64) |
-| rearm | the kept code is back 1.31 ms after a rearm that rises between two clock edges |
+| rearm | the kept code is back 70 us after a rearm that rises between two clock edges when the cell clears at once, and up to 5.15 ms later |
 
 ## Operating conditions
 

@@ -128,15 +128,30 @@ flag never rose after the release, since there is no hold to judge.
 
 Fix, for the row's 1.5 V burst: MN2 does conduct, below its threshold, once A reaches about
 0.45 V, so B can be taken off slowly, and the rearm's reset is not bound by the search's cycle
-count. MP5 went to 32/0.16 um, det_rst to a buf_16, and a rearm holds det_rst for 128 cycles
-(1.28 ms) where the search's clearing resets keep four. A scratch copy of the rearm schedule on
-the analog top alone (extracted core, not committed) armed the cell 0.54 ms into the reset, and
-the rearm bench at ss_cold then read high_ns 0 and no drop (`signoff sim signoff/tripwire.toml
-rearm --corner ss_cold`, extracted core). The RST level decides as much as MP5's width: with a
-buf_8 (RST 1.43 V) a 24 um MP5 never armed the cell in 2 ms, with a buf_12 (1.50 V) it took
-1.26 ms and with a buf_16 0.50 ms. The scan and its costs are in doc/attempts/rearm.md. A larger
-burst pumps B further (1.80 V after 1.6 V), and that cell is still not rearmed at ss_cold; it
-stays in the pending list (overdrive_rearm).
+count. MP5 went to 20/0.16 um, det_rst to a buf_16, and a rearm's reset lasts until the flag
+has read high at two clock edges, at most 512 cycles (5.12 ms), where the search's clearing
+resets keep four. A scratch copy of the rearm schedule on the analog top alone (extracted core,
+not committed) armed the cell 2.0 ms into the reset with MP5 at 20/0.16 um, and 0.54 ms with
+32/0.16 um, with C at 1.51 V when B crossed half the supply and every node settled 2 us later,
+so a release two synchronised flag samples after that is safe. The RST level decides as much as MP5's width: with a buf_8 (RST 1.43 V) a 24 um MP5
+never armed the cell in 2 ms, with a buf_12 (1.50 V) it took 1.26 ms and with a buf_16 0.50 ms.
+The scan and its costs are in doc/attempts/rearm.md. A larger burst pumps B further (1.80 V
+after 1.6 V), and that cell is still not rearmed at ss_cold; it stays in the pending list
+(overdrive_rearm).
+
+## A fixed long rearm cost the catch at fs_cold
+
+With every rearm held for 128 cycles, a clean-clone run of .ci/run missed control_catch at
+fs_cold: the quiet bench's 1.5 V control burst, 1 ms after the third rearm, left the flag high
+(A 1.81 V and D 0.37 V at the end of the standby window, against 1.74 V and 0.47 V in the ring
+bench after the search's four-cycle reset). Through a long reset MN5 keeps pulling D down and MP5
+keeps lifting A, both in weak inversion, and at -40 C the levels stay. On the code-map core deck
+at fs_cold (extracted core, 1.28 ms clearing reset) the cell caught from 1.533 / 1.515 V against
+1.495 / 1.490 V after 40 us; MN5 at 1 um gave 1.524 / 1.515 V and at 0.42 um 1.497 / 1.497 V.
+Fix: the rearm's reset ends once the flag has read high at two clock edges, so a cell that
+clears at once gets the four cycles of the search and only a slow clear at the cold corners
+gets the long reset. In the benches the flag reaches the logic after done only while det_rst is
+high, which keeps burst edges away from the co-simulator; a rearm still sees the flag there.
 
 ## Standby was MP5's leakage
 

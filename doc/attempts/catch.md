@@ -127,6 +127,8 @@ At ss_cold the 1.5 V trip is now held, and the rearm bench then finds a cell tha
 not clear (design notes, a held trip at ss_cold is not rearmed). Wider reset diodes (MP5 12 and
 16 um, MN5 4.5 um) left the rearm bench's result unchanged (the flag stays low through the
 205 us after the release), since MP5 as a diode cannot lift A above RST less its own threshold.
+A longer rearm reset with MP5 at 20/0.16 um and det_rst from a buf_16 has since cleared it
+(doc/attempts/rearm.md, attempt 3).
 
 The code map of the widened cell (schematic) then showed that at ss_cold the search's quiet run
 never armed the cell from its power-up state (first failing code 0, the cell tripped throughout),

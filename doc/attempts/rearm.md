@@ -73,18 +73,41 @@ Standby was MP5's own leakage: at 0.15 um it discharges A from RST's side within
 the standby window, and the lower A opens MP4. At 0.16 um MP5 leaks about a tenth as much
 (19 pA against 2.8 pA for 12 um at A = 1.28 V, tt) and keeps 70 % of its current at ss_cold.
 
-## Attempt 3 (kept): MP5 32/0.16 um, det_rst from a buf_16, a 128-cycle rearm
+## Attempt 3: MP5 32/0.16 um, det_rst from a buf_16, a fixed 128-cycle rearm
 
-The search's first and final clearing resets stay at four cycles (the settle row); a rearm's
-reset lasts 128 cycles (1.28 ms), 2.4 times the 0.54 ms the scratch deck measured. The rearm
-bench at ss_cold then meets both rows: high_ns 0 and drops 0, extracted core (`signoff sim
-signoff/tripwire.toml rearm --corner ss_cold`). The quiet bench at tt reads 0.60 nA of standby
-(`signoff sim signoff/tripwire.toml quiet --corner tt --samples 0`). The scratch deck puts the
-1.5 V catch at fs_cold at 1.495 / 1.490 V and at ss_cold at 1.396 / 1.401 V.
+The search's first and final clearing resets stayed at four cycles (the settle row) and every
+rearm lasted 128 cycles (1.28 ms), 2.4 times the 0.54 ms the scratch deck measured. The rearm
+bench at ss_cold met both rows (high_ns 0, drops 0, extracted core, `signoff sim
+signoff/tripwire.toml rearm --corner ss_cold`), and the quiet bench at tt read 0.60 nA of standby.
+The clean-clone run of .ci/run on this commit missed control_catch at fs_cold, because the long
+reset lowers D and lifts A (design notes, a fixed long rearm cost the catch at fs_cold), and it
+took 32 min 56 s, with the quiet bench's three rearms 1.28 ms each.
+
+## Attempt 4: the rearm's reset ends when the cell reads armed
+
+The same reset unit and driver; a rearm holds det_rst for at least four cycles and releases at
+the first edge after that where the synchronised flag has read high at this edge and the one
+before, at most 128 cycles. A cell that clears at once, as every cell but a burst's trip at
+ss_cold does, gets exactly the search's four cycles. The rearm bench met both rows at ss_cold
+(release 0.66 ms after the rearm) and fs_cold (65 us), but the quiet bench at fs_cold still
+missed control_catch (`signoff sim signoff/tripwire.toml quiet --corner fs_cold --samples 0`,
+extracted core): A 1.749 V and D 0.437 V at the end of the standby window, against 1.744 V and
+0.438 V with MP5 at 12/0.15 um, where the control burst was caught. The MP5 width alone had
+tipped the fs_cold catch.
+
+## Attempt 5 (kept): MP5 at 20/0.16 um and a cap of 512 cycles
+
+On the code-map core deck at fs_cold MP5 at 16, 20 and 24 um (0.16 um) caught from 1.484 /
+1.478, 1.484 / 1.484 and 1.490 / 1.484 V, against 1.495 / 1.490 V at 32 um and 1.485 / 1.478 V
+with the earlier 12/0.15 um. The scratch deck armed the ss_cold trip after 2.0 ms at 20 um and
+1.2 ms at 24 um, and not in 3 ms at 16 um. In the quiet bench at fs_cold 24 um missed the
+control burst and 20 um caught it; in the rearm bench at ss_cold (cap then 256 cycles) both
+rearmed, 20 um releasing 2.13 ms after the rearm (both runs `signoff sim`, extracted core).
+MP5 went to 20/0.16 um and the cap to 512 cycles (5.12 ms), 2.4 times the clearing time.
 
 ## What stays open
 
 A burst larger than the row's 1.5 V at ss_cold pumps B further: 1.80 V after 1.6 V, 2.04 V
-after 1.8 V and 2.30 V after 2 V (scratch deck), and the 1.28 ms rearm clears none of these
+after 1.8 V and 2.30 V after 2 V (scratch deck, MP5 32/0.16 um), and a 1.28 ms reset clears none of these
 (A stays at 0.33 to 0.36 V). No diode reset of the architecture clears such a B at -40 C
 without costing the fs_cold catch, so the case stays in the pending list (overdrive_rearm).
