@@ -64,49 +64,45 @@ rst_n rises, and no failure 62, the worst case.
 ## Results
 
 The table is spec/table.md of a clean-clone run of .ci/run (signoff 1.6c) on 2026-12-23, on the
-commit that sets MP5 to 12 um after the p stacks were widened and MP3 lengthened; it ended
+commit that sets MP5 to 20/0.16 um and ends a rearm's reset once the cell reads armed; it ended
 SIGNOFF OPEN with exit 0. The core is simulated extracted from its layout, and the reset unit, the
 Schmitt trigger and the kit buffers as schematic transistors, with the search logic in Icarus
 through ngspice's d_cosim. signoff words the status of every row with a transistor block in it
 as "on the schematic"; the model bench's rows (model_agree, core_catch_60) ran with the core
 extracted too. The logic rows come from Icarus and the OpenROAD flow. "Not measured" means that
 at least one run printed no figure for the row: for catch_typ, a cell that was armed before its
-burst (armed_before 1) and held no trip at the end; for rearm_hold, a flag that never rose after
-the rearm at ss_cold. The same run gave `signoff run signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS
-and the core row on the extracted core, 2,351 um2, both planted faults caught), and the two
-planted faults of signoff/tripwire.toml were caught (hold_length moves core_catch_60 to 1.541 V).
-That run shared the machine with two long runs outside CI and took 33.3 minutes on 8 cores. A
-second clean-clone run on the commit that brought these documents up to date, alone on the
-machine, gave the same table in 23.5 minutes: pytest 67 s, signoff/tw_core.toml 9 s and
-signoff/tripwire.toml 1,319 s (937 s for the rows, 381 s for the faults). The wall time of each
-bench is printed at the end of the CI log.
+burst (armed_before 1) and held no trip at the end. The same run gave `signoff run
+signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS and the core row on the extracted core, 2,351 um2,
+both planted faults caught), and the two planted faults of signoff/tripwire.toml were caught
+(hold_length moves core_catch_60 to 1.617 V). That run shared the machine with `make codemap` and
+took 38.4 minutes on 8 cores; the wall time of each bench is printed at the end of the CI log.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Calibrated, typical: 1.0 V peak ringing of either polarity caught, flag low within 20 ns of the first peak | at most 20 |  | ns |  |  |  | not measured |
-| Calibrated, extracted core, every corner: 1.5 V peak ringing of either polarity caught, flag low within 30 ns of the first peak | at most 30 | 15.6 | ns | fs_cold amp=1.5 pol=1 | 0 | 15.6 | met on the schematic |
+| Calibrated, extracted core, every corner: 1.5 V peak ringing of either polarity caught, flag low within 30 ns of the first peak | at most 30 | 24.01 | ns | fs_cold amp=1.5 pol=-1 | 0 | 24.01 | met on the schematic |
 | No trip on 250 mV peak ringing, both polarities, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | No trip on a 10 us supply ramp across 1.62 to 1.98 V, both directions, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | No trip on 250 mV peak ringing in 10 fixed-seed mismatch samples, each with its own search | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | No trip on the 10 us supply ramp in 10 fixed-seed mismatch samples, each with its own search | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| The start-up search settles within 64 clock cycles, every corner | at most 64 | 62.4 | cycles | tt | 20.4 | 62.4 | met on the schematic |
+| The start-up search settles within 64 clock cycles, every corner | at most 64 | 62.4 | cycles | tt | 23.4 | 62.4 | met on the schematic |
 | The start-up search settles within 64 clock cycles in 10 fixed-seed mismatch samples | at most 64 | 62.4 | cycles | tt sample 1 | 62.4 | 62.4 | met on the schematic |
-| After reset release the flag is high within 50 ns | at most 50 | 2.05e+05 | ns | ss_cold | 0 | 2.05e+05 | missed on the schematic |
-| After re-arming, the flag holds high through the hold run | at most 0 |  |  |  |  |  | not measured |
+| After reset release the flag is high within 50 ns | at most 50 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| After re-arming, the flag holds high through the hold run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | A power-up ramp comes up re-armed: flag over VDD after the search | at least 0.9 | 1 |  | sf_hot | 1 | 1 | met on the schematic |
-| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 67.642 | nA | tt | 67.642 | 67.642 | met on the schematic |
-| Stretch: standby current at 125 C, fast corner | at most 2000 | 8203.2 | nA | ff_hot | 8203.2 | 8203.2 | missed on the schematic (stretch) |
-| Model against transistors at typical, with the code the search found: minimum detected amplitude at 20, 60 and 200 MHz, worst error | at most 15 | 7.96 | % | tt | 7.96 | 7.96 | met on the schematic |
+| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 0.85882 | nA | tt | 0.85882 | 0.85882 | met on the schematic |
+| Stretch: standby current at 125 C, fast corner | at most 2000 | 7008.8 | nA | ff_hot | 7008.8 | 7008.8 | missed on the schematic (stretch) |
+| Model against transistors at typical, with the code the search found: minimum detected amplitude at 20, 60 and 200 MHz, worst error | at most 15 | 8.31 | % | tt | 8.31 | 8.31 | met on the schematic |
 | Search logic: failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Search logic: unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Search logic through the kit's stock OpenROAD flow: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Search logic: worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 2.4784 | ns | tt | 2.4784 | 2.4784 | met |
-| Search logic: worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.104 | ns | tt | 0.104 | 0.104 | met |
+| Search logic: worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 2.452 | ns | tt | 2.452 | 2.452 | met |
+| Search logic: worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1221 | ns | tt | 0.1221 | 0.1221 | met |
 | Schmitt trigger rising threshold below B's tripped level at every corner | at most 0.65 | 0.56799 | V | fs_cold | 0.39458 | 0.56799 | met on the schematic |
 | Schmitt trigger falling threshold above the noise on an armed B | at least 0.15 | 0.25147 | V | ss_cold | 0.25147 | 0.46315 | met on the schematic |
 | No trip while idle after the ramp, rearmed at the corner supply | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The cell kept quiet still catches a 1.5 V control burst after its standby window, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Core alone, aged, kept code, typical: minimum detected amplitude at 60 MHz, worse polarity, within the 1.5 V of catch_all | at most 1.5 | 1.331 | V | tt | 1.331 | 1.331 | met on the schematic |
+| Core alone, aged, kept code, typical: minimum detected amplitude at 60 MHz, worse polarity, within the 1.5 V of catch_all | at most 1.5 | 1.358 | V | tt | 1.358 | 1.358 | met on the schematic |
 | The cell kept quiet still catches a 1.5 V control burst in 10 fixed-seed mismatch samples | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 
 Catch delays from the same run, in ns (first peak to the flag's last fall; 0 where the flag was
@@ -114,15 +110,17 @@ already low at the first peak). Every corner kept code 0.
 
 | corner | 1.0 V + | 1.0 V - | 1.5 V + | 1.5 V - |
 |---|---|---|---|---|
-| tt | no trip | no trip | 0 | 7.0 |
+| tt | no trip | no trip | 0 | 6.9 |
 | ss_cold | | | 0 | 7.4 |
-| ff_hot | | | 0 | 6.3 |
-| sf_hot | | | 8.9 | 6.1 |
-| fs_cold | | | 15.6 | 7.5 |
+| ff_hot | | | 0 | 6.4 |
+| sf_hot | | | 0 | 6.1 |
+| fs_cold | | | 15.6 | 24.0 |
 
-The model bench at tt (extracted core, code 0) fitted vth_pos 1.55 V, vth_neg 1.68 V, tau_pos
-31.9 ns, tau_neg 2000 ns (its upper bound) and k 0.95, and the SV model's thresholds at 20, 60
-and 200 MHz lie within 8.0 % of the core's. The code map (doc/codemap.md) gives the thresholds
+The rearm's reset lasted 4 cycles at tt, ff_hot, sf_hot and fs_cold, and about 210 cycles at
+ss_cold, where the 1.5 V trip leaves B pumped to about VDD (released 2.13 ms after the rearm).
+The model bench at tt (extracted core, code 0) fitted vth_pos 1.59 V, vth_neg 1.71 V, tau_pos
+32.1 ns, tau_neg 2000 ns (its upper bound) and k 0.94, and the SV model's thresholds at 20, 60
+and 200 MHz lie within 8.3 % of the core's. The code map (doc/codemap.md) gives the thresholds
 before and after calibration at every corner. The rows that are not met, and the parts not
 built yet, stand in signoff/pending with their reasons; CI prints that list after every run.
 

@@ -85,67 +85,63 @@ amplitude is the first peak on VDD.
 ## Results
 
 The table summarises `signoff run signoff/tripwire.toml` as run by a clean-clone run of .ci/run on
-2026-12-23 (signoff 1.6c, SIGNOFF OPEN) on the committed cell (p stacks widened, MP3 lengthened,
-MP5 12 um), with the core
-extracted from its layout and the other blocks as schematic transistors. A row marked not met
-stands in signoff/pending with its reason.
+2026-12-23 (signoff 1.6c, SIGNOFF OPEN, exit 0) on the commit with MP5 at 20/0.16 um and a rearm
+that ends once the cell reads armed, with the core extracted from its layout and the other blocks
+as schematic transistors. A row marked not met stands in signoff/pending with its reason.
 
 | row | limit | result | where | from | status |
 |---|---|---|---|---|---|
 | catch_typ: 1.0 V caught within 20 ns, tt | 20 ns | no trip at 1.0 V, either polarity | tt | extracted core | not met |
-| catch_all: 1.5 V caught within 30 ns, every corner | 30 ns | 15.6 ns (+) and 7.5 ns (-) at fs_cold; 0 and 7.0 ns at tt; 0 and 7.4 ns at ss_cold; 0 and 6.3 ns at ff_hot; 8.9 and 6.1 ns at sf_hot | every corner | extracted core | met |
+| catch_all: 1.5 V caught within 30 ns, every corner | 30 ns | 15.6 ns (+) and 24.0 ns (-) at fs_cold; 0 and 6.9 ns at tt; 0 and 7.4 ns at ss_cold; 0 and 6.4 ns at ff_hot; 0 and 6.1 ns at sf_hot | every corner | extracted core | met |
 | no_trip_ring: 250 mV, both polarities | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ramp: 10 us ramp, 1.62 to 1.98 V | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ring_mc, no_trip_ramp_mc | 0 trips | 0 in each of 10 samples | tt | extracted core | met |
-| settle, settle_mc | 64 cycles | 62.4 (20.4 at ff_hot) | every corner, 10 samples | extracted core | met |
-| rearm: flag high within 50 ns of release | 50 ns | 0 ns at tt, ff_hot, sf_hot and fs_cold; at ss_cold the flag never rises (205 us to the end of the run) | every corner | extracted core | not met |
-| rearm_hold: no drop after a rearm | 0 | 0 at tt, ff_hot, sf_hot and fs_cold; nothing to judge at ss_cold | every corner | extracted core | not met |
+| settle, settle_mc | 64 cycles | 62.4 (23.4 at ff_hot) | every corner, 10 samples | extracted core | met |
+| rearm: flag high within 50 ns of release | 50 ns | 0 ns; the rearm's reset lasted 4 cycles at tt, ff_hot, sf_hot and fs_cold and about 210 at ss_cold | every corner | extracted core | met |
+| rearm_hold: no drop after a rearm | 0 | 0 | every corner | extracted core | met |
 | powerup: flag over VDD after the search | 0.9 | 1 | every corner | extracted core | met |
-| standby: 1.8 V, 27 C | 100 nA | 67.6 nA | tt | extracted core | met |
-| standby_hot (stretch) | 2 uA | 8.2 uA | ff_hot | extracted core | not met, stretch |
-| model_agree: 20, 60, 200 MHz | 15 % | 8.0 % | tt | model against extracted core | met |
+| standby: 1.8 V, 27 C | 100 nA | 0.86 nA | tt | extracted core | met |
+| standby_hot (stretch) | 2 uA | 7.0 uA | ff_hot | extracted core | not met, stretch |
+| model_agree: 20, 60, 200 MHz | 15 % | 8.3 % | tt | model against extracted core | met |
 | logic_bench: failures | 0 | 0 | | Icarus | met |
 | logic_reset: unknown outputs | 0 | 0 | | Icarus | met |
 | flow_route: routing and antenna violations | 0 | 0 | slow, fast | OpenROAD flow | met |
-| flow_setup: worst setup slack, 5 % derate | 0 ns | 2.48 ns | slow, fast | OpenROAD flow | met |
-| flow_hold: worst hold slack, 5 % derate | 0 ns | 0.104 ns | slow, fast | OpenROAD flow | met |
+| flow_setup: worst setup slack, 5 % derate | 0 ns | 2.45 ns | slow, fast | OpenROAD flow | met |
+| flow_hold: worst hold slack, 5 % derate | 0 ns | 0.122 ns | slow, fast | OpenROAD flow | met |
 
 The design's own rows in the same run: the Schmitt trigger's rising threshold is at most 0.568 V
 (fs_cold, against 0.65 V) and its falling threshold at least 0.251 V (ss_cold, against 0.15 V);
 no trip while idle after the ramp at any corner; the 1.5 V control burst after the standby window
 is caught at every corner and in every mismatch sample (control_catch); the core alone catches at
-60 MHz from 1.331 V at tt (core_catch_60, within 1.5 V).
-
+60 MHz from 1.358 V at tt (core_catch_60, within 1.5 V).
 ## Threshold before and after calibration
 
 The minimum detected amplitude is the lowest first peak of the specified 60 MHz ringing that
 leaves the flag low, bisected to 2 % by tools/bisect.py, 1 ms after the clearing reset. Before
 calibration is code 0, the bare cell; after calibration is the code the search keeps. The figures
-come from `make codemap` (doc/codemap.md, 2026-12-23 12:46 UTC, the committed cell), which runs
+come from `make codemap` (doc/codemap.md, 2026-12-23 17:04 UTC, the committed cell), which runs
 the schematic netlists of all three blocks. Every corner keeps code 0, so the two columns agree.
-At ff_hot the first failing code is 1; at ss_cold the search's first step at code 0 fails
-(the cell is still arming from its power-up state) and the final clearing reset arms it; at the
-other corners no code fails its hold window, so the search keeps the bare cell (the
-specification's rule).
+At ff_hot the first failing code is 2; at the other corners no code fails its hold window, so the
+search keeps the bare cell (the specification's rule). The kept code holds its armed state
+settled for 10 ms at every corner.
 
 | corner | first failing code | kept code | before, + / - (V) | after, + / - (V) | code 15, + / - (V) |
 |---|---|---|---|---|---|
-| tt | none | 0 | 1.277 / 1.277 | 1.277 / 1.277 | 1.137 / 1.159 |
-| ss_cold | 0 | 0 | 1.327 / 1.327 | 1.327 / 1.327 | 1.228 / 1.205 |
-| ff_hot | 1 | 0 | 0.973 / 0.973 | 0.973 / 0.973 | not armed |
-| sf_hot | none | 0 | 0.954 / 0.954 | 0.954 / 0.954 | not armed |
-| fs_cold | none | 0 | 1.407 / 1.407 | 1.407 / 1.407 | 1.302 / 1.302 |
+| tt | none | 0 | 1.302 / 1.277 | 1.302 / 1.277 | 1.159 / 1.159 |
+| ss_cold | none | 0 | 1.327 / 1.327 | 1.327 / 1.327 | 1.228 / 1.205 |
+| ff_hot | 2 | 0 | 1.012 / 1.031 | 1.012 / 1.031 | not armed |
+| sf_hot | none | 0 | 0.973 / 0.992 | 0.973 / 0.992 | not armed |
+| fs_cold | none | 0 | 1.407 / 1.435 | 1.407 / 1.435 | 1.302 / 1.302 |
 
-With the core extracted, the threshold at tt is higher, 1.331 V (+) and 1.324 V (-) at 60 MHz
+With the core extracted, the threshold at tt is higher, 1.358 V (+) and 1.345 V (-) at 60 MHz
 (datasheet record below), because the wiring of the drawn core loads every cell node.
-
 ## Threshold against damping frequency
 
 ![threshold against damping frequency](plots/threshold.png)
 
 The plot is made by tools/datasheet_plots.py (`make plots`) from doc/data/model_tt.json, the
 record of `make datasheet-record`: the model bench at tt with the core extracted, code 0 and a
-1 ms arming age, run on 2026-12-23 on the committed cell (p stacks widened, MP5 12 um) with six
+1 ms arming age, run on 2026-12-23 on the committed cell (MP5 20/0.16 um) with six
 frequencies more than CI's. The dots are the core's
 minimum detected amplitudes, bisected to 0.5 % with the whole analog top started from its aged
 node levels. The lines are the model's equations with the parameters fitted at 10, 40, 100 and
@@ -154,7 +150,7 @@ node levels. The lines are the model's equations with the parameters fitted at 1
 The threshold is lowest near 50 MHz and again near 150 and 250 MHz. The quarter-amplitude ringing
 on VSS arrives 10 ns after that on VDD, so it adds to the disturbance where 10 ns is half a period
 and takes from it where it is a whole one. The model predicted the dips at 150 and 250 MHz from
-the points at 10, 40, 100 and 300 MHz, and the core shows them (1.285 to 1.298 V, as low as the
+the points at 10, 40, 100 and 300 MHz, and the core shows them (1.321 to 1.328 V, as low as the
 dip near 50 MHz).
 
 The model (model/tw_model.sv) takes u = vdd - k vss and a high-pass state x with dx/dt = du/dt -
@@ -164,14 +160,14 @@ Fitted at tt (same record):
 
 | parameter | value |
 |---|---|
-| vth_pos | 1.55 V |
-| vth_neg | 1.68 V |
-| tau_pos | 31.9 ns |
+| vth_pos | 1.59 V |
+| vth_neg | 1.71 V |
+| tau_pos | 32.1 ns |
 | tau_neg | 2000 ns, the fit's upper bound: a negative x hardly decays within the 500 ns burst |
-| k | 0.95 |
+| k | 0.94 |
 
-Against the core at 20, 60 and 200 MHz the SV model's worst error in this record is 8.0 %
-(model_agree, limit 15 %); over the nine frequencies of the record where both ran it is 11.6 %,
+Against the core at 20, 60 and 200 MHz the SV model's worst error in this record is 8.3 %
+(model_agree, limit 15 %); over the nine frequencies of the record where both ran it is 12.3 %,
 at 30 MHz (-).
 TRIM_STEP comes from the code map of the earlier cell at tt (code 15 caught 1.137 V against 1.302 V at code 0) and
 is not fitted in CI, because tt keeps code 0.
@@ -180,10 +176,11 @@ is not fitted in CI, because tt keeps code 0.
 
 Standby is the supply current of the analog blocks with the search finished and its clock
 stopped, averaged over a 100 us window that starts 1 ms after the last rearm applies the kept code (quiet bench, gmin 1e-15, same
-run as the results): 67.6 nA at tt (limit 100 nA; 59 to 90 nA over the 10 mismatch samples).
-It is set by the settled levels of A and D, which bias MN1 and MP4 with their legs just below
-threshold. At the hot corners leakage takes over: 8.2 uA at ff_hot (the stretch limit is 2 uA)
-and 1.10 uA at sf_hot; at the cold corners it is under 0.5 nA.
+run as the results): 0.86 nA at tt (limit 100 nA; 0.63 to 1.78 nA over the 10 mismatch samples).
+It is set by the levels of A and D, which bias MP4 and MN1 with their legs below threshold; MP5
+at 0.16 um keeps A up (1.52 V at tt), where at 0.15 um its leakage into RST pulled A down to
+1.29 V and standby was 67.6 nA (the clean-clone run with MP5 at 12/0.15 um). At the hot corners leakage takes over: 7.0 uA at ff_hot (the
+stretch limit is 2 uA) and 0.89 uA at sf_hot; at the cold corners it is under 0.4 nA.
 
 The core with its legs is drawn in Magic from the kit's device generators and occupies 2,351 um2
 (layout/tw_core.tcl, DRC clean and LVS matched by `signoff run signoff/tw_core.toml`). The reset
@@ -195,10 +192,11 @@ unit and the Schmitt trigger are not drawn.
 
 | row | best figure | cause |
 |---|---|---|
-| catch_typ | the core alone catches 1.331 V at tt with the core extracted (model bench); no trip at 1.0 V | tt keeps code 0, since no code fails its hold window there, and every bare cell that caught lower lost the armed state at ff_hot or the reset at ss_cold (doc/attempts/catch.md) |
-| rearm, rearm_hold | 0 ns and no drop at tt, ff_hot, sf_hot and fs_cold | a 1.5 V trip held 10 ms at ss_cold leaves B above VDD (1.63 V at 1.62 V); MN4 then holds A at 0.27 V through the clearing reset against the diode-connected MP5, MN2 stays off and B is never discharged |
-| standby_hot (stretch) | 8.2 uA at ff_hot | subthreshold leakage of the cell at 125 C |
+| catch_typ | the core alone catches 1.358 V at tt with the core extracted (model bench); no trip at 1.0 V | tt keeps code 0, since no code fails its hold window there, and every bare cell that caught lower lost the armed state at ff_hot or the reset at ss_cold (doc/attempts/catch.md) |
+| standby_hot (stretch) | 7.0 uA at ff_hot | subthreshold leakage of the cell at 125 C |
 
-The cell that the rearm at ss_cold cannot clear is a limit of the architecture's reset unit,
-which acts on A and D only: nothing discharges a B pumped above the supply at -40 C. It stands in
-the pending list as overdrive_rearm.
+A burst larger than 1.5 V at ss_cold pumps B further above the supply (1.80 V after 1.6 V, scratch
+deck with MP5 at 32/0.16 um), and the diode reset then cannot lift A to where MN2 conducts, so a
+rearm at ss_cold does not clear that cell.
+This is a limit of the architecture's reset unit, which acts on A and D only, and it stands in
+the pending list as overdrive_rearm (doc/attempts/rearm.md).
