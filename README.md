@@ -75,7 +75,10 @@ burst (armed_before 1) and held no trip at the end. The same run gave `signoff r
 signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS and the core row on the extracted core, 2,351 um2,
 both planted faults caught), and the two planted faults of signoff/tripwire.toml were caught
 (hold_length moves core_catch_60 to 1.617 V). That run shared the machine with `make codemap` and
-took 38.4 minutes on 8 cores; the wall time of each bench is printed at the end of the CI log.
+took 38.4 minutes on 8 cores. A second clean-clone run on the commit that brought these documents
+up to date, alone on the machine, gave the same table in 34.8 minutes, over the 30 minutes that CI
+aims at: pytest 42 s, signoff/tw_core.toml 15 s and signoff/tripwire.toml 2,008 s (1,401 s for the
+rows, 606 s for the faults). The wall time of each bench is printed at the end of the CI log.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
