@@ -50,21 +50,22 @@ class Waves:
         self.time = data[:, 0]
         self.signals = {name: data[:, index] for index, name in enumerate(names)}
 
+    def edges(self, name, rising):
+        """Index of the last sample before each crossing of THRESHOLD."""
+        high = self.signals[name] > THRESHOLD
+        index = np.nonzero(high[1:] != high[:-1])[0]
+        return index[high[index + 1] == rising]
+
     def crossings(self, name, rising):
         value = self.signals[name]
-        high = value > THRESHOLD
-        index = np.nonzero(high[1:] != high[:-1])[0]
-        index = index[high[index + 1] == rising]
+        index = self.edges(name, rising)
         before, after = value[index], value[index + 1]
         fraction = (THRESHOLD - before) / (after - before)
         return self.time[index] + fraction * (self.time[index + 1] - self.time[index])
 
     def brackets(self, name, rising):
         """The sample times on either side of each crossing."""
-        value = self.signals[name]
-        high = value > THRESHOLD
-        index = np.nonzero(high[1:] != high[:-1])[0]
-        index = index[high[index + 1] == rising]
+        index = self.edges(name, rising)
         return self.time[index], self.time[index + 1]
 
     def level(self, name, when):
