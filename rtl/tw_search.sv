@@ -26,7 +26,6 @@ module tw_search (
   logic       rearm_rise;
   state_t     state;
   logic       last;
-  logic       rearming;
   logic       armed_seen;
   logic       clear_end;
   logic [8:0] count;
@@ -60,8 +59,9 @@ module tw_search (
   assign rearm_rise = rearm_sync[1] && !rearm_sync[2];
 
   assign next_step = step + 5'd1;
-  assign clear_end = rearming ? (count >= CLEAR_LAST && held && armed_seen) || count == REARM_LAST
-                              : count == CLEAR_LAST;
+  // done_q is high in a clearing reset only when a rearm started it
+  assign clear_end = done_q ? (count >= CLEAR_LAST && held && armed_seen) || count == REARM_LAST
+                            : count == CLEAR_LAST;
   assign backoff   = (step > 5'd3) ? step - 5'd3 : 5'd0;
 
   // sequence
@@ -75,7 +75,6 @@ module tw_search (
     if (!ready) begin
       state  <= START;
       last   <= 1'b0;
-      rearming <= 1'b0;
       armed_seen <= 1'b0;
       count  <= 9'd0;
       phase  <= 2'd0;
@@ -87,7 +86,6 @@ module tw_search (
         START: begin
           state <= CLEAR;
           last  <= 1'b0;
-          rearming <= 1'b0;
           count <= 9'd0;
           det_q <= 1'b1;
         end
@@ -122,7 +120,6 @@ module tw_search (
               if ((step != 5'd0 && !held) || step == 5'd16) begin
                 state  <= CLEAR;
                 last   <= 1'b1;
-                rearming <= 1'b0;
                 count  <= 9'd0;
                 det_q  <= 1'b1;
                 target <= held ? 4'd0 : backoff[3:0];
@@ -146,8 +143,6 @@ module tw_search (
           if (rearm_rise) begin
             state <= CLEAR;
             last  <= 1'b1;
-            rearming <= 1'b1;
-            armed_seen <= 1'b0;
             count <= 9'd0;
             det_q <= 1'b1;
           end
