@@ -1,60 +1,11 @@
 # Attempts on the catch rows (catch_typ, catch_all)
 
-Each attempt is a sizing of the cell, its legs and its reset unit. Attempts 1 to 3 were judged
-on the first cut's whole circuit at tt. Attempts 4 to 8 start from the published widths and were
-judged first on a core-alone deck and then in the whole circuit (attempts 7 and 8 on the extracted core). The core-alone deck holds the
-analog top (core, reset unit and Schmitt trigger) with supplies through 1 ohm and 1 nH, an ideal
-reset pulse, the code on ideal sources applied 5 us after release, one burst 1 ms after release,
-0.25 ns breakpoints through the burst, a 50 ns maximum step elsewhere, gmin 1e-15 and gear
-integration. All figures are schematic unless they say extracted.
-
-## Attempt 1: first sizes of the architecture, lengths for headroom
-
-Both n stacks at L = 1 um, MP3/MP4 at 0.35 um, MP1/MP2 at 0.15 um, legs of 0.42 to 1 um units,
-MP5 and MN5 8 um. No ring up to 1.5 V tripped the cell at any code. A followed VDD on every
-rising half cycle, so MN2 grew stronger exactly when D was lifted.
-
-## Attempt 2: hold A to VSS, keep D free
-
-MN1/MN2 at 4 um, MN3/MN4 at 2 um, minimum p devices. The core-alone trips at 1.5 V came from a
-reset that had not finished. In the whole circuit the search kept code 0 and nothing tripped.
-
-## Attempt 3: a release kick large enough for the search to see
-
-A short n stack 1 and MN5 widened until RSTB rising lifted D. The kick decided alone (every code
-tripped from MN5 at 11 um, none at 10.5 um), so the search could not trim the cell.
-
-## Attempt 4: the all-corner bare cell of the catch study with binary legs
-
-The study's bare cell (n widths half the published ones, MN2 and MN3 0.5/4, MN1 1/0.15, MN4 1/1,
-MP1 6/0.22, MP2 3/0.2, MP3 3/4, MP4 6/0.2, 2 um diodes) with rail-side legs of half-size units.
-Without legs it held at ff_hot (B 36 mV) and caught 1.5 V at fs_cold (16 and 8 ns) but not
-1.4 V. With legs fitted at code 0 it lost its armed state at ff_hot and missed 1.5 V at fs_cold.
-Minimum-width units, switches at L = 0.5 um and node-side switches on the MN1 legs repaired
-ff_hot and gave back the fs_cold catch at 1.5 V (32.9 ns positive, 25.9 ns negative). The
-2 um diodes did not arm a cell tripped for 10 ms at ss_cold. Every diode pair that armed it
-(MP5 4 to 5 um with MN5 3 to 8 um) lost the 1.5 V catch at ss_cold and fs_cold. At tt the cell
-missed 1.0 V and 1.2 V.
-
-## Attempt 5: p devices twice the published widths, MP1 long
-
-MP1/MP2 12/6 um and MP3/MP4 12/6 um (p to n ratio 12), MP5 5 um, MN5 4 um. The wider p devices
-carry D and C with VDD, and the cold catches came back with a reset that arms. In the whole
-circuit the first reset after power-up met a cell whose C had settled near 0 V: MP1 fully on
-held D at 1.3 V against MN5, and D high kept MP3 off, so the search never armed the cell. MP1 at
-L = 2 um (12/2) let MN5 pull D under it from that state at every corner except ss_cold. Core
-alone: 1.5 V caught at ss_cold and fs_cold in both polarities (15.9 and 7.9 ns), 1.4 V missed,
-ff_hot held (B 11 mV), tt missed 1.2 V, standby 33 nA at tt.
-
-## Attempt 6: fingers as drawn
-
-The layout splits each outer device into halves around its inner device. With the schematic
-split the same way, MN1 fell into the 0.5 um model bin, whose higher threshold lost the 1.5 V
-catch at fs_cold again in both polarities (whole circuit, `signoff sim signoff/tripwire.toml
-ring --corner fs_cold --at amp=1.5 --schematic`). Doubling both n stacks to the published widths
-(MN1 and MN4 as two 1 um fingers, MN2 and MN3 1/8 um) restored it, and MP5 at 8 um arms the
-stronger MN4 at ss_cold in 28 us. Core alone: 1.5 V caught at ss_cold and fs_cold in both
-polarities, 1.4 V missed, tt caught 1.3 V (15.9 ns) and missed 1.2 V, standby 57 nA at tt.
+Each attempt is a sizing of the cell, its legs and its reset unit. The attempts that bear on the
+1.0 V catch at tt (catch_typ) have a record each under the catch_typ attempts, one file per
+attempt; the first six attempts of the project were judged mainly there and are recorded only
+there. The two below bear on the 1.5 V catch at fs_cold and ss_cold (catch_all) and were judged
+on the extracted core; the last is also the catch_typ record with the best figure, 1.358 V. All
+figures are schematic unless they say extracted.
 
 ## Attempt 7: the drawn core
 
