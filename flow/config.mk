@@ -18,7 +18,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # deterministic, two threads
 export NUM_CORES = 2
 
-# about 40 flip-flops
+# about 55 flip-flops
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2

@@ -8,7 +8,7 @@ set_timing_derate -late 1.05
 # kit buffers drive every input
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# processor, synchronous to clk
+# processor, synchronous to clk; both go through synchronisers
 set_input_delay -max 2000 -clock clk [get_ports {rst_n rearm}]
 set_input_delay -min 0 -clock clk [get_ports {rst_n rearm}]
 
@@ -20,8 +20,8 @@ set_false_path -hold -from [get_ports flag_n]
 
 # to kit buffers at the analog cell
 # load: buf_8 input and wire
-set_output_delay -max 2000 -clock clk [get_ports {det_rst code[*] done}]
-set_output_delay -min 0 -clock clk [get_ports {det_rst code[*] done}]
+set_output_delay -max 2000 -clock clk [get_ports {det_rst code[*] done armed armed_valid}]
+set_output_delay -min 0 -clock clk [get_ports {det_rst code[*] done armed armed_valid}]
 set_load 0.01 [all_outputs]
 
 # processor interrupt, asynchronous

@@ -19,7 +19,9 @@ THRESHOLD = 0.9
 NEVER = 16
 SETTLE_LIMIT = 64
 CLEARING = 4
-SIGNALS = ["clk", "rst_n", "rearm", "flag_n", "det_rst", "t0", "t1", "t2", "t3", "done", "event_n"]
+VERDICT = 6  # rising edges from a release into the kept code to the armed verdict
+SIGNALS = ["clk", "rst_n", "rearm", "flag_n", "det_rst", "t0", "t1", "t2", "t3", "done", "armed",
+           "armed_valid", "event_n"]
 
 # The code lines and det_rst switch on the same clock edge through kit
 # buffers, tens of ps apart. Clock edges reach the logic a few ns late
@@ -99,6 +101,11 @@ def expected_steps(first_fail):
     return min(first_fail + 2, NEVER)
 
 
+def expected_armed(first_fail):
+    # the kept code trips the stand-in only when it is the first failing one, code 0
+    return first_fail != 0
+
+
 def expected_cycles(first_fail):
     # 2 synchroniser edges, a 4-cycle clearing reset and a gap, 3 a step,
     # the verdict 2 edges into the next step, then the 4-cycle final reset;
@@ -157,7 +164,7 @@ CASES = [
 def runs(logic_build, tmp_path_factory):
     """Every case's simulation, started together, one ngspice thread each."""
     assert logic_build.is_file()
-    pool = ThreadPoolExecutor(max_workers=min(len(CASES), os.cpu_count() or 1))
+    pool = ThreadPoolExecutor(max_workers=min(len(CASES), len(os.sched_getaffinity(0))))
     futures = {}
     for case in CASES:
         trip_code, trip_delay, _ = case.values
@@ -167,37 +174,65 @@ def runs(logic_build, tmp_path_factory):
     pool.shutdown(wait=True)
 
 
+def qualified_reset(waves, clock_rises):
+    """The rising edge at which rst_n's qualified reset clears every register: the second
+    edge after the second of two successive low reads."""
+    low = [not waves.level("rst_n", edge) for edge in clock_rises]
+    for index in range(1, len(low)):
+        if low[index - 1] and low[index]:
+            return clock_rises[index + 2]
+    raise AssertionError("rst_n never read low at two successive edges")
+
+
 @pytest.mark.parametrize("trip_code, trip_delay, first_fail", CASES)
 def test_search(runs, trip_code, trip_delay, first_fail):
     waves = runs[(trip_code, trip_delay)].result()
     final = expected_code(first_fail)
     steps = expected_steps(first_fail)
+    armed = expected_armed(first_fail)
+    clock_rises = waves.crossings("clk", True)
+    clock_falls = waves.crossings("clk", False)
+
+    # power-up: the outputs are unknown until the qualified reset, which d_cosim hands the
+    # bridges as undefined (half supply into the kit buffers); judged from it on
+    cleared = qualified_reset(waves, clock_rises)
+    after_reset = cleared + 1e-6
+    for name in ("det_rst", "t0", "t1", "t2", "t3", "done", "armed", "armed_valid"):
+        assert not waves.level(name, after_reset), name
+    assert waves.level("event_n", after_reset)
+
+    def crossings(name, rising):
+        edges = waves.crossings(name, rising)
+        return edges[edges > cleared + THROUGH]
 
     # reset release and completion
     (reset_rise,) = waves.crossings("rst_n", True)
-    done_rises = waves.crossings("done", True)
+    assert reset_rise < cleared
+    done_rises = crossings("done", True)
     assert len(done_rises) == 1
     done_rise = done_rises[0]
-    assert len(waves.crossings("done", False)) == 0
-    clock_rises = waves.crossings("clk", True)
-    clock_falls = waves.crossings("clk", False)
+    assert len(crossings("done", False)) == 0
     cycles = np.count_nonzero((clock_rises > reset_rise) & (clock_rises < done_rise))
     assert cycles == expected_cycles(first_fail) < SETTLE_LIMIT
 
     # pulses: the clearing one, one a step, the final one, the later rearm's, which ends
-    # after four cycles since the stand-in's flag rises with det_rst
-    rises = waves.crossings("det_rst", True)
-    falls = waves.crossings("det_rst", False)
-    assert len(rises) == len(falls) == steps + 3
-    assert np.all(falls > rises)
-    lengths = [CLEARING] + [1] * steps + [CLEARING, CLEARING]
-    assert np.allclose(falls - rises, np.array(lengths) * PERIOD, atol=JITTER)
+    # after four cycles since the stand-in is not tripped at the rearm and its flag rises
+    # with det_rst; a rearm issued while armed is 0 holds its reset past the end of the run
+    rises = crossings("det_rst", True)
+    falls = crossings("det_rst", False)
+    retry = not armed
+    assert len(rises) == steps + 3
+    assert len(falls) == steps + 3 - retry
+    assert np.all(falls > rises[:len(falls)])
+    lengths = [CLEARING] + [1] * steps + [CLEARING] + [CLEARING] * (not retry)
+    assert np.allclose(falls - rises[:len(falls)], np.array(lengths) * PERIOD, atol=JITTER)
     for edge in np.concatenate([rises, falls]):
         assert np.min(np.abs(clock_rises - edge)) < JITTER
-    codes = [0] + list(range(steps)) + [final, final]
+    codes = [0] + list(range(steps)) + [final] + [final] * (not retry)
     applied = falls + PERIOD / 2
     assert [waves.code(when + 1e-6) for when in applied] == codes
-    assert abs(applied[-2] - done_rise) < JITTER
+    kept_at = steps + 1
+    assert abs(applied[kept_at] - done_rise) < JITTER
 
     # code lines at 0 through each pulse and half a cycle after it; they
     # fall only with a det_rst rise and rise only on the falling edge that
@@ -205,10 +240,13 @@ def test_search(runs, trip_code, trip_delay, first_fail):
     for rise, when in zip(rises, applied):
         for bit in range(4):
             assert waves.maximum(f"t{bit}", rise + SKEW, when - JITTER) < THRESHOLD
+    if retry:
+        for bit in range(4):
+            assert waves.maximum(f"t{bit}", rises[-1] + SKEW, waves.time[-1]) < THRESHOLD
     for bit in range(4):
-        for edge in waves.crossings(f"t{bit}", False):
+        for edge in crossings(f"t{bit}", False):
             assert np.min(np.abs(rises - edge)) < SKEW
-        for edge in waves.crossings(f"t{bit}", True):
+        for edge in crossings(f"t{bit}", True):
             assert np.min(np.abs(applied - edge)) < JITTER
             assert np.min(np.abs(clock_falls - edge)) < JITTER
 
@@ -226,16 +264,37 @@ def test_search(runs, trip_code, trip_delay, first_fail):
         sampled = rises[-2] - 2 * PERIOD
         assert not np.any((flag_falls > falls[0]) & (flag_falls < sampled))
 
-    # event_n held high through the search, from the logic's first output
-    assert waves.minimum("event_n", 10e-9, done_rise) > THRESHOLD
+    # event_n held high through the search, from the qualified reset; before it done is
+    # unknown, which the bridges take as low
+    assert waves.minimum("event_n", after_reset, done_rise) > THRESHOLD
 
-    # the rearm during the search is ignored, the later one pulses with the kept code after it
+    # armed_valid low from the qualified reset to the verdict, six edges after the release
+    # into the kept code, and from the edge that takes the rearm, one before its det_rst
+    # rise; armed low while it is low
+    verdicts = crossings("armed_valid", True)
+    valid_falls = crossings("armed_valid", False)
+    expected_verdicts = falls[kept_at:] + VERDICT * PERIOD
+    assert np.allclose(verdicts, expected_verdicts, atol=JITTER)
+    assert len(valid_falls) == 1 and abs(valid_falls[0] - (rises[-1] - PERIOD)) < JITTER
+    assert waves.maximum("armed_valid", after_reset, verdicts[0] - JITTER) < THRESHOLD
+    for verdict in verdicts:
+        assert waves.level("armed", verdict + THROUGH) == armed
+    assert waves.maximum("armed", after_reset, verdicts[0] - JITTER) < THRESHOLD
+    end = waves.time[-1] if retry else verdicts[1] - JITTER
+    assert waves.maximum("armed", valid_falls[0] + THROUGH, end) < THRESHOLD
+    assert waves.level("armed_valid", waves.time[-1]) != retry
+
+    # the rearm during the search is ignored, the later one after the verdict pulses with
+    # the kept code after it
     rearm_rises = waves.crossings("rearm", True)
     assert len(rearm_rises) == 2
     assert reset_rise < rearm_rises[0] < done_rise - 4 * PERIOD
-    assert done_rise < rearm_rises[1]
-    assert rearm_rises[1] < rises[-1] < rearm_rises[1] + 4 * PERIOD
-    assert waves.code(waves.time[-1]) == final
+    assert verdicts[0] < rearm_rises[1]
+    # read high at the next two rising edges, taken at the one after, det_rst up at the third
+    first_read = clock_rises[clock_rises > rearm_rises[1]][0]
+    assert abs(valid_falls[0] - (first_read + 2 * PERIOD)) < JITTER
+    assert abs(rises[-1] - (first_read + 3 * PERIOD)) < JITTER
+    assert waves.code(waves.time[-1]) == (0 if retry else final)
 
     # after done the flag passes straight through, clock stopped or not
     # The stand-in's trip is no breakpoint, so its flag edge can fall inside one step

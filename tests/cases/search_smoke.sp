@@ -6,10 +6,12 @@ search logic smoke test in ngspice with the kit buffers
 .param period=10u
 .param rst_time=13u
 .param rearm_time=85u
-.param rearm_after=637u
+.param rearm_after=693u
 .param rearm_width=20u
-.param event_time=725u
-.param clock_cycles=72
+.param event_time=865u
+.param clock_cycles=86
+.param tstop=875u
+.csparam tstop={tstop}
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/continuous/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -20,9 +22,11 @@ vdd vdd 0 1.8
 vss vss 0 0
 
 * bench drivers
-* schedule: rising clock edges at 10.5 ns + n periods, the last at 710 us;
-* rst_n rises between edges, so done rises by 635 us at the latest; the
-* first rearm falls inside every search, the second after every search.
+* schedule: rising clock edges at 10.5 ns + n periods, the last at 850 us;
+* rst_n is low at the first two and rises between edges, so done rises by
+* 635 us and armed_valid by 690 us at the latest; the first rearm falls inside
+* every search, the second spans two edges after every verdict: read at 700 us
+* and 710 us, taken at 720 us, det_rst up at 730 us, its own verdict at 830 us.
 vclk clk_source 0 pulse(0 1.8 10n 1n 1n {period / 2 - 1n} {period} {clock_cycles})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {rst_time} 0 {rst_time + 1n} 1.8)
@@ -33,7 +37,7 @@ vrearm rearm_source 0 pwl(0 0 {rearm_time} 0 {rearm_time + 1n} 1.8 {rearm_time +
 rrearm rearm_source rearm 50
 vevent event 0 pwl(0 0 {event_time} 0 {event_time + 1n} 1.8)
 
-xlogic vdd vss clk rst_n rearm flag_n det_rst t0 t1 t2 t3 done event_n tw_search_logic
+xlogic vdd vss clk rst_n rearm flag_n det_rst t0 t1 t2 t3 done armed armed_valid event_n tw_search_logic
 cload_det_rst det_rst 0 20f
 cload_t0 t0 0 20f
 cload_t1 t1 0 20f
@@ -52,13 +56,13 @@ bflag flag_source 0 v=(v(age) > 1 || v(event) > 0.9) ? 0 : 1.8
 rflag flag_source flag_n 1k
 cflag flag_n 0 1p
 
-.save clk rst_n rearm flag_n det_rst t0 t1 t2 t3 done event_n
+.save clk rst_n rearm flag_n det_rst t0 t1 t2 t3 done armed armed_valid event_n
 .control
 set num_threads=1
 * the 50 ns maximum step places a trip within 50 ns; edges get breakpoints
-tran 1u 735u 0 50n
+tran 1u $&tstop 0 50n
 set wr_singlescale
 set wr_vecnames
-wrdata search_smoke.txt v(clk) v(rst_n) v(rearm) v(flag_n) v(det_rst) v(t0) v(t1) v(t2) v(t3) v(done) v(event_n)
+wrdata search_smoke.txt v(clk) v(rst_n) v(rearm) v(flag_n) v(det_rst) v(t0) v(t1) v(t2) v(t3) v(done) v(armed) v(armed_valid) v(event_n)
 .endc
 .end
