@@ -28,7 +28,7 @@ build/layout/tw_core.gds: layout/tw_core.tcl
 
 # whole circuit at typical, figures printed
 sim: logic layout
-	for bench in ring quiet rearm; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	for bench in ring quiet rearm overdrive; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # code map, every corner, written to doc/codemap.md; tens of minutes, not in CI
 .PHONY: codemap
@@ -64,6 +64,13 @@ settled-catch: logic layout
 	for corner in $(SETTLED_CORNERS); do \
 	  echo $$corner; cat build/signoff/settled_$$corner/spec/model/$$corner/settled_catch.json || exit 1; \
 	done
+
+# recovery after 2 V and 2.5 V bursts of both polarities at every corner; tens of minutes, not in CI
+.PHONY: overdrive
+overdrive: logic layout
+	rm -rf build/signoff/overdrive_sweep
+	-signoff sim $(CONFIG) overdrive --at amp=2,2.5 --out build/signoff/overdrive_sweep
+	cat build/signoff/overdrive_sweep/spec/table.md
 
 # datasheet record: the model bench at typical with more frequencies for the curve
 DATASHEET_MHZ = 15 30 50 80 150 250

@@ -2,12 +2,12 @@ rearm: power-up, search, a trip, 10 ms tripped, rearm and a hold with the kept c
 .include $ROOT/spice/tripwire.spice
 .include $ROOT/bench/tw_search_logic.inc
 
-* schedule on the 100 kHz clock; the search has ended by 661 us
-* The rearm rises between two edges and det_rst rises two edges later. It falls once the flag
-* has read high at two edges, after 4 to 512 cycles, and the kept code returns half a cycle
-* later; the run goes on 200 us past the latest release.
-.param f=60e6 th=1e7 tb=700u rr=10.705m rc=512
-.param release_last={rr+25u+rc*10u}
+* schedule on the 100 kHz clock; the search and its armed samples are over by 0.8 ms
+* The rearm rises between two edges and spans two of them, and det_rst rises a few edges later.
+* It falls once the flag has read high at two edges, after 4 to 512 cycles, the kept code returns
+* half a cycle later and the armed samples follow; the run goes on 200 us past the latest release.
+.param f=60e6 th=1e7 tb=850u rr=10.85m rc=512
+.param release_last={rr+60u+rc*10u}
 .param tp={atan(2*3.141592653589793*f/th)/(2*3.141592653589793*f)}
 .param trip={1.5/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
 .param tstop={release_last+5u+200u}
@@ -20,10 +20,10 @@ vring ring 0 dc 0 sin(0 {trip} {f} {tb} {th} 0)
 vgnd gnd_src 0 dc 0 sin(0 {trip/4} {f} {tb+10n} {th} 0)
 
 * clock for the search, stopped through the tripped time, back for the rearm
-vclk1 clk_src clk_mid pulse(0 {vdd} 10u 1n 1n 4.999u 10u 66)
-vclk2 clk_mid 0 pulse(0 {vdd} {rr-15u} 1n 1n 4.999u 10u {rc+8})
+vclk1 clk_src clk_mid pulse(0 {vdd} 10u 1n 1n 4.999u 10u 80)
+vclk2 clk_mid 0 pulse(0 {vdd} {rr-15u} 1n 1n 4.999u 10u {rc+12})
 vrst rstn_src 0 pwl(0 0 21u 0 21.001u {vdd})
-vrearm rearm_src 0 pwl(0 0 {rr} 0 {rr+1n} {vdd} {rr+10u} {vdd} {rr+10.001u} 0)
+vrearm rearm_src 0 pwl(0 0 {rr} 0 {rr+1n} {vdd} {rr+20u} {vdd} {rr+20.001u} 0)
 
 * fine steps through the burst
 * The release comes only after the flag has read high, so high_ns needs no fine steps there;
@@ -34,14 +34,15 @@ rfine1 fine1 0 1meg
 .include $ROOT/bench/harness.inc
 
 .save v(vdd_pin) v(vss_pin) v(flag_n) v(det_rst) v(done) v(t0) v(t1) v(t2) v(t3) v(sup_src)
+.save v(armed) v(armed_valid) v(event_n)
 
 .control
 tran 1n $&tstop 0 500n
 meas tran vdd_final find v(sup_src) at=20u
 let half = vdd_final / 2
 meas tran t_done when v(done)=$&half rise=1
-if t_done gt 661e-6
-  echo "error: the search ended after the trip burst"
+if t_done gt 750e-6
+  echo "error: the search ended too late for its armed samples before the trip burst"
   quit 1
 end
 let before = tb - 1e-6
@@ -74,6 +75,20 @@ if code ne kept
 end
 echo "code = $&kept"
 echo "tripped = $&tripped"
+
+* a re-trip at release against a cell that never cleared, and the logic's verdict
+let rec_burst = tb
+let rec_rearm = rr
+let rec_end = tstop - 1e-6
+.endc
+.include $ROOT/bench/recovery.inc
+.control
+echo "high_in_reset = $&rec_high_in_reset"
+echo "high_us = $&rec_high_us"
+echo "reset_us = $&rec_reset_us"
+echo "retrip = $&rec_retrip"
+echo "never_cleared = $&rec_never_cleared"
+echo "armed = $&rec_armed"
 if tripped gt 0
   let high_ns = win_lastlow * 1e9
   echo "high_ns = $&high_ns"
