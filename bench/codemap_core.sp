@@ -19,6 +19,7 @@ codemap core: the analog top at one trim code, aged 1 ms after a clearing reset,
 .param vdd=1.8
 
 * the analog top and its blocks
+.include $ROOT/bench/nwell.inc
 .include $ROOT/spice/tripwire.spice
 .include $ROOT/spice/tw_core.spice
 .include $ROOT/spice/tw_reset.spice
@@ -51,6 +52,7 @@ xbt2 t2_src vss_pin vss_pin vdd_pin vdd_pin t2 sky130_fd_sc_hd__buf_2
 xbt3 t3_src vss_pin vss_pin vdd_pin vdd_pin t3 sky130_fd_sc_hd__buf_2
 
 xdut vdd_pin vss_pin rst t0 t1 t2 t3 flag_n tripwire
+xnwell vdd_pin vss_pin tw_nwell
 
 * flag load
 xflag_load flag_n vss_pin vss_pin vdd_pin vdd_pin flag_buf sky130_fd_sc_hd__buf_2

@@ -1,4 +1,5 @@
 core: armed level of B after a reset release, code applied half a microsecond later
+.include $ROOT/bench/nwell.inc
 .include $ROOT/spice/tw_reset.spice
 
 .option gmin=1e-15
@@ -28,6 +29,7 @@ xbt2 t2_src vss_pin vss_pin vdd_pin vdd_pin t2 sky130_fd_sc_hd__buf_2
 xbt3 t3_src vss_pin vss_pin vdd_pin vdd_pin t3 sky130_fd_sc_hd__buf_2
 
 xcore vdd_pin vss_pin a b c d t0 t1 t2 t3 tw_core
+xnwell vdd_pin vss_pin tw_nwell
 xreset vdd_pin vss_pin rst a d tw_reset
 
 .save v(vdd_pin) v(vss_pin) v(a) v(b) v(c) v(d)

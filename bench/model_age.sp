@@ -14,8 +14,8 @@ vsup sup_src ring pwl(0 50m 10u {vdd})
 vring ring 0 dc 0 sin(0 {pol*source_amp} {f} {tb} {th} 0)
 vgnd gnd_src 0 dc 0 sin(0 {pol*source_amp/4} {f} {tb+10n} {th} 0)
 
-* search clock, 100 kHz, stopped after 70 cycles
-vclk clk_src 0 pulse(0 {vdd} 10u 1n 1n 4.999u 10u 70)
+* search clock, 100 kHz, stopped after 80 cycles, once the armed samples are taken
+vclk clk_src 0 pulse(0 {vdd} 10u 1n 1n 4.999u 10u 80)
 vrst rstn_src 0 pwl(0 0 21u 0 21.001u {vdd})
 vrearm rearm_src 0 0
 

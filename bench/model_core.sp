@@ -1,4 +1,5 @@
 model core: the analog top started from its aged node levels, one damped burst
+.include $ROOT/bench/nwell.inc
 .include $ROOT/spice/tripwire.spice
 
 .param amp=1.0 pol=1
@@ -32,6 +33,7 @@ xt2 t2_src vss_pin vss_pin vdd_pin vdd_pin t2 sky130_fd_sc_hd__buf_2
 xt3 t3_src vss_pin vss_pin vdd_pin vdd_pin t3 sky130_fd_sc_hd__buf_2
 
 xdut vdd_pin vss_pin det_rst t0 t1 t2 t3 flag_n tripwire
+xnwell vdd_pin vss_pin tw_nwell
 
 * flag load
 xflag_load flag_n vss_pin vss_pin vdd_pin vdd_pin flag_buf sky130_fd_sc_hd__buf_2

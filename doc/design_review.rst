@@ -5,7 +5,8 @@ The architecture was reviewed once before any circuit existed, by hand calculati
 specification (R1 to R9). A second list of cases from a later reading of the plan was worked
 through with the first circuits (S1 to S6). After the first circuit landed, its netlists, decks
 and CI logs were reviewed together with a study of the published cell on this kit (C1 to C12),
-and the revised plan was read twice more (V1 to V5, W1 to W5). Each row gives the failing case,
+and the revised plan was read twice more (V1 to V5, W1 to W5). Runs of the landed design beyond
+its rows and a reading of the third revision gave X1 to X9 and Y1 to Y5. Each row gives the failing case,
 its severity, the fix and what covers it today. Where no test or run covers a row yet, the row
 says so.
 
@@ -214,7 +215,7 @@ says so.
      - tt keeps code 0 whatever the unit.
      - high
      - catch_typ rests on the bare cell and is recorded unmet with its best figure after the recorded attempts.
-     - doc/attempts/catch.md; the code map at tt.
+     - The catch_typ attempt records (one a file); the code map at tt; catch_typ prints its miss as a lower bound on the delay.
    * - W3
      - A 40 us clearing reset may not arm a settled trip at ss_cold with legs fitted.
      - high
@@ -230,3 +231,91 @@ says so.
      - high
      - The armed cell held 2 ms at every corner with steps of 2, 20, 100 and 500 ns; 500 ns agreed within 0.1 mV. The model bench ages the cell once and starts its core trials from the aged node levels.
      - The qualification in the design notes; the aged start against a straight run at 60 MHz (design notes); the CI log.
+   * - X1
+     - After a 2 V or 3 V burst the cell trips again at release at tt and fs_cold: the burst
+       leaves C about 1 V below VSS, and MP1 takes D back to VDD at release.
+     - high
+     - A rearm of a cell that was tripped when the rearm came holds its reset 128 cycles after
+       the flag first reads high (REARM_HOLD), so C recovers through MP3 before release; an
+       armed cell keeps the four-cycle rearm.
+     - The overdrive rows (3 V of each polarity at every corner, bench/overdrive.sp);
+       `make overdrive` at 2 V and 2.5 V; the recovery attempts of the rearm record.
+   * - X2
+     - At ss_cold a 2 V or 3 V burst is never cleared: MN4, with B above 3 V on its gate, holds
+       A at 0.28 V against MP5.
+     - high
+     - None within the technique's levers after three recorded attempts (reset held longer,
+       wider MN5, MP5, MN4's length, the code during reset, repeated pulses); the logic reports
+       it (armed 0). A new device in the reset unit is proposed in the design notes.
+     - overdrive_stranded and overdrive_armed at ss_cold, listed in the pending list.
+   * - X3
+     - The rearm bench cannot tell a re-trip from a cell that never cleared.
+     - medium
+     - The rearm and overdrive benches print whether the flag read high during the reset, a
+       re-trip within 1 us of release, and the logic's armed verdict.
+     - rearm (high_in_reset, retrip, never_cleared, armed) and the overdrive rows.
+   * - X4
+     - The 1.5 V catch at fs_cold misses in mismatch.
+     - high
+     - Not built yet: the margin budget belongs to the next work on the catch.
+     - Not built yet.
+   * - X5
+     - Ground-referenced logic bridges hand the cell a false reset under a VSS bounce.
+     - high
+     - The logic's bridges read and drive against the pin rails, through a 1 ns filter that
+       stands for the flip-flops' decoupling; every bench carries the n-well junction.
+     - Every whole-circuit bench; the VSS-alone run at 1.5 V in the design notes.
+   * - X6
+     - Times passed through ``$&`` keep six significant digits.
+     - low
+     - The new benches take window edges from vectors (recovery and event measures); the ring
+       bench's peak window is not changed yet.
+     - Not built yet for the ring bench's peak window.
+   * - X7
+     - CI takes over 30 minutes on a clean clone.
+     - medium
+     - Not built yet: the run-time work follows the recovery rows.
+     - The CI log's wall times.
+   * - X8
+     - catch_typ prints no figure for a miss.
+     - medium
+     - A miss prints the time from the first peak to the end of the window as delay_ns, a
+       lower bound, and says so.
+     - The ring bench at tt; `signoff run --release`.
+   * - X9
+     - tools/bisect.py shadows the standard library's module.
+     - low
+     - Not built yet.
+     - Not built yet.
+   * - Y1
+     - The harness masked the flag after done, so armed would read 0 and event_n was never
+       judged.
+     - high
+     - The logic's flag input is open only while armed_valid is low (each clearing reset and
+       its armed samples, with no burst inside); event_n is a kit or2b gate on the watched rails,
+       flag_n OR NOT done.
+     - event_catch (ring) and event_quiet (quiet) at every corner; quiet checks that each fresh
+       burst comes after the verdict; armed printed by ring, quiet, rearm and overdrive.
+   * - Y2
+     - A large burst can reset the search through rst_n.
+     - high
+     - rst_n counts only after reading low at two successive edges; rearm only after reading high
+       at two; the bridges are pin-referenced.
+     - The logic bench (reset_once, rearm_glitch, burst_glitch); overdrive_done at every corner.
+   * - Y3
+     - rst_n cannot clear a cell that a rearm could not clear.
+     - medium
+     - No rst_n remedy; a rearm issued while armed is 0 holds 256 cycles after the flag reads
+       high (RETRY_HOLD), within the 512-cycle cap. The datasheet offers no power cycle.
+     - The logic bench (rearm_retry, retry_cap).
+   * - Y4
+     - tw_irq cannot tell a stuck domain from one starting up.
+     - medium
+     - armed_valid is built in tw_search; tw_irq is not built yet.
+     - The logic bench (valid_timing); tw_irq not built yet.
+   * - Y5
+     - With the new rows CI would take about 43 minutes.
+     - medium
+     - The overdrive rows run both polarities in one run per corner; the 2 V and 2.5 V cases are
+       a make target. The cost per run is not cut yet.
+     - The CI log's wall times.

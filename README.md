@@ -36,21 +36,23 @@ below shows which, and signoff/pending gives the reasons.
 | tw_reset | spice/tw_reset.spice | VDD VSS RST A D | diode-connected MP5 (RST to A) and MN5 (RSTB to D), inverter RST to RSTB |
 | tw_schmitt | spice/tw_schmitt.spice | VDD VSS IN OUT | inverting Schmitt trigger on B, drives FLAG_N |
 | tripwire | spice/tripwire.spice | VDD VSS RST T0 T1 T2 T3 FLAG_N | analog top, wires only |
-| tw_search | rtl/tw_search.sv | clk rst_n rearm flag_n, det_rst code[3:0] done event_n | start-up search and rearm |
+| tw_search | rtl/tw_search.sv | clk rst_n rearm flag_n, det_rst code[3:0] done armed armed_valid event_n | start-up search, rearm and the armed verdict |
 | tw_model | model/tw_model.sv | real vdd vss, rst code[3:0], flag_n | real-number model of the analog top: a high-pass state on vdd - k vss, a threshold and a time constant for each sign, trimmed thresholds, a hold failure at high codes, sticky flag |
 
 ## Interface of the search
 
 | signal | direction | meaning |
 |---|---|---|
-| clk | in | bench clock, 100 kHz; it may stop once done is high, and must run again for a rearm |
-| rst_n | in | active-low reset, synchronised by two flip-flops; a rising edge starts the search, and low clears every register |
-| rearm | in | synchronised by three flip-flops; a rising edge after done runs one clearing reset, which lasts until the cell reads armed, and reapplies the kept code; ignored during the search and during a clearing reset |
-| flag_n | in | raw detector flag (FLAG_N through a kit buffer), synchronised by two flip-flops |
-| det_rst | out | reset pulse to the cell: four cycles for the search's clearing resets (first, final); for a rearm at least four, ending at the edge after the flag has read high at two edges, at most 512 (5.12 ms); one cycle for a search step |
+| clk | in | bench clock, 100 kHz; it must run at every rst_n reset and for a rearm and its verdict, and may stop once armed_valid is high |
+| rst_n | in | active-low reset through two flip-flops; it counts only once it has read low at two successive rising edges (a single low sample does nothing), then clears every register synchronously; its rise starts the search |
+| rearm | in | through two flip-flops; it counts once it has read high at two successive edges, and only while armed_valid is high; it runs one clearing reset and reapplies the kept code |
+| flag_n | in | raw detector flag (FLAG_N through a kit buffer), through two flip-flops; read only while armed_valid is low |
+| det_rst | out | reset pulse to the cell: four cycles for the search's clearing resets (first, final) and one for a search step; for a rearm it rises at the third edge after the rearm is first read high and lasts at least four, ending at the first edge where the flag has read high at two edges in a row; when the flag read low just before det_rst rose (the cell was tripped) that waits until 128 cycles have passed since the flag first read high (REARM_HOLD), and 256 for a rearm issued while armed is 0 (RETRY_HOLD); at most 512 (5.12 ms) |
 | code[3:0] | out | trim code; 0 is the bare cell, 15 the most sensitive. It is 0 while det_rst is high and for the half cycle after each release, and changes on the falling clock edge |
-| done | out | rises on the falling edge that applies the kept code and stays high until rst_n |
-| event_n | out | the processor's flag: flag_n while done is high, held high during the search; combinational, so it works with the clock stopped |
+| done | out | rises on the falling edge that applies the kept code and stays high until a qualified rst_n |
+| armed | out | 1 when the flag read high at the second and fourth rising edges after the falling edge that applied the kept code; 0 after a reset that ended at its cap or a cell that tripped again at release, and 0 while armed_valid is low |
+| armed_valid | out | low from the qualified reset and from the edge that accepts each rearm (one cycle before det_rst rises) until the verdict, taken at the sixth rising edge after the release; then high |
+| event_n | out | the processor's flag, flag_n OR NOT done: held high during the search; combinational, so it works with the clock stopped (the benches build it from a kit or2b gate on the watched rails) |
 
 After rst_n rises the search runs a clearing reset (det_rst high for four cycles at code 0), then
 steps the code from 0 to 15. Each step is a one-cycle reset at code 0, the step's code applied on
@@ -139,12 +141,13 @@ is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the whole circuit at the typical corner (ring, quiet and rearm benches) and prints their figures |
+| `make sim` | runs the whole circuit at the typical corner (ring, quiet, rearm and overdrive benches) and prints their figures |
 | `make test` | what CI runs: the pytest cases, then `signoff run` whole on signoff/tw_core.toml and signoff/tripwire.toml, then the pending list |
 | `make layout` | draws the core (build/layout/tw_core.gds) from layout/tw_core.tcl |
 | `make codemap` | the code map at every corner into doc/codemap.md (tens of minutes, not in CI) |
 | `make logic-bench` | the search logic's self-checking bench around the model, in Icarus |
 | `make flow` | the search logic through the stock OpenROAD flow (sky130hd, slow and fast corners), printing violations and slack |
+| `make overdrive` | the overdrive bench at 2 V and 2.5 V, both polarities in each run, at every corner (tens of minutes, not in CI) |
 | `make age-sweep` | the core's 60 MHz threshold at arming ages of 100 ns, 10 us and 1 ms after the search, at tt (not in CI) |
 | `make settled-catch` | the core's 60 MHz threshold from the settled armed state against the 1 ms aged one, at ss_cold, fs_cold and tt (not in CI) |
 | `make datasheet-record` | the model bench at tt with more frequencies, recorded in doc/data/model_tt.json (not in CI) |

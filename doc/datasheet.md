@@ -26,11 +26,21 @@ While armed, node B of the cell is held at VSS and FLAG_N is high. Ringing on VD
 through the wide p devices, MN1 pulls B up, and the cell regenerates into its detected state. The
 Schmitt trigger on B then pulls FLAG_N low, and it stays low until the next reset. The processor
 sees the event on event_n, re-runs its own reset procedure and pulses rearm, which clears the cell
-and reapplies the kept code. The rearm's reset lasts until the flag has read high at two clock
-edges, from four cycles up to 512 (5.12 ms): a burst leaves B pumped to about VDD, and at ss_cold
-MP5 then lifts A only to where MN2 conducts below its threshold, so the cell clears only after
-about 2 ms, while a reset held that long at fs_cold would leave D low and cost the catch. A recovery after a supply upset goes through
-rst_n, which reruns the search, because the kept code is held in flip-flops on the watched rail.
+and reapplies the kept code. After every clearing reset the logic reads the flag twice and gives
+its verdict on armed, with armed_valid high once the verdict is taken; armed 0 means that the
+reset reached its cap or that the cell tripped again at release.
+
+The rearm's reset lasts until the flag has read high at two clock edges, from four cycles up to
+512 (5.12 ms). When the cell was tripped as the rearm came, the reset is held 128 cycles more
+after the flag first reads high. A burst beyond the catch rows strands C about 1 V below VSS and
+B above VDD; the reset restores the n side at once, but C recovers through MP3 only, in 0.5 to
+0.6 ms at tt and fs_cold, and a release before that trips the cell again. An armed cell keeps the
+four-cycle rearm, since a long reset leaves D low and costs the catch at fs_cold for a while after
+it. A rearm issued while armed is 0 holds 256 cycles after the flag reads high. At ss_cold a burst
+of 2 V or more is not cleared by any rearm (armed reads 0): MN4, with B pumped above VDD on its
+gate, holds A under MN2's threshold. rst_n counts only after it has read low at two clock edges
+and rearm only after it has read high at two, so a burst that crosses one sample of either changes
+nothing.
 
 ## Pins
 
@@ -48,14 +58,16 @@ Search logic (tw_search):
 
 | signal | direction | function |
 |---|---|---|
-| clk | in | search clock, 100 kHz; it may stop once done is high and must run for a rearm |
-| rst_n | in | active-low reset, synchronised by two flip-flops; its release starts the search |
-| rearm | in | rising edge after done: one clearing reset and the kept code again; ignored during the search |
-| flag_n | in | FLAG_N through a kit buffer, synchronised by two flip-flops |
-| det_rst | out | to RST: four cycles for a clearing reset, one cycle for a search step |
+| clk | in | search clock, 100 kHz; it must run at every rst_n reset and for a rearm and its verdict, and may stop once armed_valid is high |
+| rst_n | in | active-low reset through two flip-flops; it counts once it has read low at two successive edges, and its release starts the search |
+| rearm | in | counts once it has read high at two successive edges, while armed_valid is high: one clearing reset and the kept code again |
+| flag_n | in | FLAG_N through a kit buffer, through two flip-flops; read only while armed_valid is low |
+| det_rst | out | to RST: four cycles for the search's clearing resets, one cycle for a search step, 4 to 512 cycles for a rearm |
 | code[3:0] | out | to T0 to T3: 0 while det_rst is high and for half a cycle after each release, then the step's or the kept code, changed on the falling clock edge |
-| done | out | high from the falling edge that applies the kept code until rst_n falls |
-| event_n | out | the processor's flag: flag_n once done is high, high before; combinational, so it works with the clock stopped |
+| done | out | high from the falling edge that applies the kept code until a qualified rst_n |
+| armed | out | 1 when the flag read high at the second and fourth rising edges after the kept code was applied |
+| armed_valid | out | low from rst_n and from the acceptance of each rearm until the verdict at the sixth rising edge after the release |
+| event_n | out | the processor's flag, flag_n OR NOT done; combinational, so it works with the clock stopped |
 
 ## Search timing
 
@@ -63,11 +75,11 @@ Search logic (tw_search):
 |---|---|
 | clock | 100 kHz (10 us) |
 | clearing reset (first, final) | det_rst high for 4 cycles at code 0 |
-| rearm's clearing reset | det_rst high at code 0 for at least 4 cycles, until the flag has read high at two clock edges (the fourth edge after it rises), at most 512 cycles (5.12 ms) |
+| rearm's clearing reset | det_rst high at code 0 from the third edge after the rearm is first read high, for at least 4 cycles, until the flag has read high at two clock edges; 128 cycles more after the flag first reads high when the cell was tripped at the rearm, 256 for a rearm issued while armed is 0; at most 512 cycles (5.12 ms) |
 | search step | det_rst high for 1 cycle at code 0, the code half a cycle after release, sampled 1.5 cycles later |
 | first failure at code k | done after 17 + 3k rising clock edges from rst_n |
 | no failing code | done after 62 rising clock edges (the worst case; the limit is 64) |
-| rearm | the kept code is back 70 us after a rearm that rises between two clock edges when the cell clears at once, and up to 5.15 ms later |
+| rearm | for an armed cell the kept code is back 80 us after a rearm that rises between two clock edges, and the verdict 135 us after it; a tripped cell that clears at once gets its code back about 1.4 ms after the rearm, and the cap ends any rearm 5.2 ms after it |
 
 ## Operating conditions
 

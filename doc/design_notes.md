@@ -313,7 +313,9 @@ The flow script first checked for $FLOW_HOME/Makefile; with FLOW_HOME unset that
 own Makefile, and make printed its help. The script now needs a FLOW_HOME that holds
 scripts/flow.sh. Before clock tree synthesis, with ideal clocks and a 0 ns minimum input delay,
 rst_n into the reset synchroniser showed -0.72 ns removal slack at the slow corner; the flow's
-hold repair mends it (0.20 ns slow, 0.11 ns fast after the route), and the constraint stands.
+hold repair mends it (0.20 ns slow, 0.11 ns fast after the route), and the constraint stands. Both
+notes describe the asynchronous reset that rst_n drove until it became a reset qualified at two
+clock edges; every register now clears synchronously and no removal path is left.
 
 A `.if (amp > 0)` around the fine-step source of the model bench's age deck stopped ngspice with
 "Undefined parameter rrdl" in the kit's resistor models, which the command bench's header
@@ -408,6 +410,73 @@ that earlier runs used. In a clean clone whose python3 refused pip (an externall
 Python, 3.13), the packages went into a venv, and there SciPy's import of random stopped
 tools/model_fit.py; why 3.11 never reached the module was not looked into. Every script in tools/ now drops its own folder from the
 front of the path before its imports, and .ci/run makes a venv where pip is refused.
+
+## Recovery after a burst beyond the catch rows
+
+A burst of 2 V or more strands the cell beyond the rails (B 3.1 to 3.7 V, C 1.0 to 1.2 V below
+VSS after 3 V). The rearm's reset restores A and B within 5 to 50 us, but at tt and fs_cold the
+cell tripped again at release, because C recovers only through MP3 under a D that MN5's diode
+holds at 1.2 to 1.3 V, which takes 0.5 to 0.6 ms; at ss_cold MN4, with B above 3 V on its gate,
+holds A at 0.28 V and the flag never rises. The recovery attempts of the rearm record give the
+runs. Fix: a rearm of a cell that was tripped when the rearm came holds its reset 128 cycles after
+the flag first reads high, twice the least hold that recovered fs_cold; an armed cell keeps the
+four-cycle rearm, since a 650 us reset moved the fs_cold catch 1 ms later to 1.514 / 1.499 V on the
+code-map core deck. That cost stands after the recovery from a large burst at fs_cold, until D
+and A have crept back; it was not measured with the 1.28 ms hold. The logic takes the trip from
+the flag read with its window open one cycle before det_rst rises. ss_cold stays unmended.
+
+Proposed for review, not built: a reset device on B, an NMOS from B to VSS with RST on its gate,
+sized like MN5 (3/0.15 um). At ss_cold after 3 V it would discharge B whatever A is, so MN4
+releases A and MP5 can lift it; with the cell's other levers it still needs the p side to recover,
+which at ss_cold took longer than the 5.12 ms cap even once B was cleared (MN4 at L = 2 um: C at
+-0.19 V at the cap), so a second device from VDD to C, a PMOS with RSTB on its gate, belongs to the
+same proposal. Both load cell nodes that set the fs_cold catch (B and C carry 29 to 36 fF of
+wiring today) and add leakage paths to standby; the measured case they must meet is the overdrive
+bench at ss_cold, both polarities, with the 1.5 V catch at fs_cold and standby kept.
+
+## The n-well junction in the benches
+
+The MOSFET models carry source and drain junctions but no n-well to substrate diode, so the
+troughs after a burst above the supply reversed the rails without limit (VDD - VSS down to -1.3 V
+at fs_cold and -1.6 V at ss_cold after 3 V). Every bench that holds the analog top with its
+supplies now carries the junction of the drawn core's n-well (1,470 um2, 153 um of edge) from VSS
+to VDD. The kit's own model of it did not run: in the combined library that signoff loads, its
+current at this area comes out in coarse steps at an operating point (0 A at 0.7 V, 0.12 mA at
+0.6 V), and its depletion capacitance has no forward-bias limit, so the overdrive bench stopped
+10 ns into the 3 V burst with "timestep too small" at the junction's node, with gear and
+trapezoidal integration alike and with 100 ohm or 1 kohm in series (overdrive deck at tt, run in
+ngspice from the signoff run folder). The junction is written as a diode from the kit model's
+current at 0.8 V (13 to 15 mA at 30 C for this area) with its emission coefficient, energy gap and
+temperature exponent, 100 ohm of estimated spreading resistance, and no capacitance (about
+0.13 pF at -1.8 V, measured on the kit model). With it the lowest VDD - VSS after 3 V is -0.9 to
+-1.0 V (scratch deck of the recovery attempts). It does not limit B above VDD or C below VSS.
+
+## Logic bridges on the pin rails
+
+The search logic stands for flip-flops on the watched rails, so its XSPICE bridges now read each
+input against the middle of the pin rails and drive each output as VSS plus a share of VDD - VSS,
+before the kit buffers as before. Read directly from the pins, the output reference closed a loop
+through det_rst's buf_16 and the bond wire on VSS, and the time step collapsed at the first output
+edge, 1.8 ns after the clock edge at 20 us (VSS at -100 V in the failing step); a 1 ns filter on
+the reference, standing for the flip-flops' decoupling, removed it. The input threshold stays at
+least 0.4 V over VSS: on the power-up ramp a gate output at half a 0.2 V supply made a bridge
+chatter until the step collapsed at 0.94 us. The registers are unknown until rst_n has read low at
+two edges; the output bridges take unknown as low, since an unknown at half the rail put the
+and2b mask and the or2b event gate at their threshold (ring bench at tt, `signoff sim`).
+
+## Ground bounce: VSS alone at 1.5 V
+
+With the bridges on the pin rails, VSS alone rang at 1.5 V of either polarity at tt (ring bench,
+`signoff sim signoff/tripwire.toml ring --corner tt --at amp=1.5 --at pol=1,-1 --at vdd_share=0
+--at vss_share=1`, extracted core, code 0, 1 ms after the search). The cell did not trip in
+either polarity (the flag high at the end of the run), the last release of det_rst read against
+vss_pin was the search's own at 0.64 ms, so the bounce made no reset pulse, and done, armed and
+event_n were high before the bounce and at the end. The flag read low twice within the bounce,
+while the rails were reversed and no level reads against them, and came back high. Before the
+bridges moved, a 1.5 V bounce on VSS alone had made det_rst, read against the pins, cross half
+the supply (design review X5). The ring bench's release time is now measured against vss_pin as
+well, since a bounce on VSS alone lifted the ground-referenced reading of a low det_rst through
+half the supply and the bench took it for a release during the burst.
 
 ## First cut (superseded)
 

@@ -105,9 +105,79 @@ control burst and 20 um caught it; in the rearm bench at ss_cold (cap then 256 c
 rearmed, 20 um releasing 2.13 ms after the rearm (both runs `signoff sim`, extracted core).
 MP5 went to 20/0.16 um and the cap to 512 cycles (5.12 ms), 2.4 times the clearing time.
 
+## Recovery after a 3 V burst
+
+A burst beyond the catch rows strands the cell's nodes beyond the rails. One ms after a 3 V burst
+of either polarity the cell sits with A at 0, D at VDD, B 3.1 to 3.7 V above VSS and C 1.0 to
+1.2 V below it (B 2.5 to 2.7 V and C about -0.5 V after 2 V). The IP's n-well junction limits the
+reversed rails (the lowest VDD - VSS in the burst is -0.9 to -1.0 V with it, -1.3 to -1.6 V without
+it at the cold corners) but not these cell nodes. At tt and fs_cold the reset restores the n side:
+MP5 lifts A to 1.47 V (tt) or 1.65 V (fs_cold) and MN2 brings B to 0.42 V, so the flag reads high
+5 to 10 us into the reset (49 us at +3 V, tt). MN5's diode takes D only to 1.18 V (tt) or 1.31 V
+(fs_cold), and with that D on its gate MP3 charges C in weak inversion. At release C is still about
+1 V below VSS, MP1 takes D to VDD at once, MN1 lifts B to 1.24 to 1.28 V and MN4 pulls A to 0: the
+cell trips again. What holds the cell there is C below VSS, through MP1. At ss_cold A reaches only
+0.28 V, since MN4 with B above 3 V on its gate holds it against MP5 (RST at 1.62 V); MN2 stays off
+and B stays above 3.2 V through the whole 5.12 ms. What holds the cell there is MN4. Ten ms tripped
+instead of one gives the same levels.
+
+Attempts 6 to 8 ran on a scratch copy of the analog top (not committed): the extracted core from
+`signoff sim signoff/tw_core.toml core` at each corner, the reset unit and the Schmitt trigger as
+schematics, RST from a buf_16, supplies through 1 ohm and 1 nH with the n-well junction (its
+conduction only at the cold corners, where the kit model's capacitance stopped the run), the
+burst at 200 us, 1 ms tripped, then a rearm whose reset ends N cycles of 10 us after the flag
+first reads high (at least four, at most 512), trapezoidal integration, reltol 1e-4, gmin 1e-15.
+The logic before these attempts is N = 3. Catch costs are from tools/bisect.py on the code-map
+core deck (extracted core, code 0, 0.5 % steps), whose fs_cold figure with today's 40 us reset is
+1.484 / 1.484 V.
+
+## Attempt 6: the reset held after the flag first reads high
+
+C rises through MP3 slowly and then faster, and the cell restores itself inside the reset (C past
+mid-rail, D below 0.5 V) 518 to 526 us after the reset starts at tt and 600 to 623 us at fs_cold
+after 3 V (370 to 498 us at tt after 2 to 2.5 V). N = 3, 16 and 56 trip again at release at fs_cold
+(3 and 16 at tt); N = 64 leaves the cell armed and holding 200 us after release at tt, fs_cold,
+ff_hot and sf_hot after 3 V of either polarity, and at tt and fs_cold after 2 V and 2.5 V where
+run. At ff_hot and sf_hot the flag reads high within 1 us and any N holds. ss_cold is never cleared
+(A 0.28 V, B 3.2 V at the 5.12 ms cap). Cost: a 650 us clearing reset moves the fs_cold catch 1 ms
+later to 1.514 / 1.499 V, so a hold on every rearm would cost the headline catch after each rearm.
+
+## Attempt 7: a wider MN5
+
+MN5 at 6 and 12 um (3 um today) pulls D lower in the reset (0.97 V against 1.31 V at fs_cold) and
+MP3 restores C in 160 to 166 us (6 um) or 58 to 61 us (12 um) at fs_cold, 125 or 46 us at tt. 12 um
+holds with N = 8 at every corner but ss_cold (N = 4 fails at fs_cold), 6 um with N = 16 at tt and
+fs_cold. Cost with the 40 us reset: 1.495 / 1.488 V at 6 um and 1.507 / 1.495 V at 12 um, because
+MN5's drain loads D in every state. ss_cold with MN5 at 12 um is never cleared (A 0.28 V). Not kept:
+it costs the catch on every burst, where attempt 6's hold costs it only after a large one.
+
+## Attempt 8: the n side at ss_cold
+
+MP5 at 40/0.16 um gave A 0.32 V and B 3.09 V after 5.12 ms; MN4 at L = 1 um gave A 0.36 V and
+B 2.71 V; code 15 during the reset adds MN4 legs and gave A 0.17 V; 100 pulses of 40 us with 10 us
+gaps restart from the same state each time and left B at 3.1 to 3.2 V. None cleared the flag. MN4 at
+L = 2 um cleared B at 693 us, but with D at 1.15 V against a |Vtp| above 1 V at -40 C MP3 barely
+conducts, C reached only -0.19 V by the cap (-0.02 V with MN5 at 12 um as well, D 0.80 V), and the
+cell tripped again at release. MN4 at 1 um already cost 1.509 V at fs_cold (attempt 2). Not tried:
+MP1's length, MP5 wider together with MN4 at 2 um, 2 V and 2.5 V at ss_cold.
+
+## Attempt 9 (kept): the hold only for a cell tripped at the rearm
+
+The logic opens its window on the flag one cycle before det_rst rises and records whether the
+cell was tripped; only then is the reset held, 128 cycles after the flag first reads high, twice
+the least hold of attempt 6. An armed cell keeps the four-cycle rearm, so the quiet bench's
+rearms and the catch after them are unchanged. The overdrive bench (whole circuit, extracted core,
+3 V upwards and then downwards in one run, each held tripped 1 ms and rearmed, `signoff sim
+signoff/tripwire.toml overdrive --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`) re-armed the cell
+after both bursts at tt, fs_cold, ff_hot and sf_hot: no re-trip at release, no drop in the hold,
+armed 1, done held. The resets lasted 1.36 / 1.37 ms at tt (the flag high 48 / 56 us into them),
+1.32 / 1.33 ms at fs_cold (9 / 10 us) and 1.32 ms at the hot corners (under 0.5 us). At ss_cold
+the flag never read high in either 5.12 ms reset (B 3.13 and 3.33 V before them), and armed read 0.
+
 ## What stays open
 
-A burst larger than the row's 1.5 V at ss_cold pumps B further: 1.80 V after 1.6 V, 2.04 V
-after 1.8 V and 2.30 V after 2 V (scratch deck, MP5 32/0.16 um), and a 1.28 ms reset clears none of these
-(A stays at 0.33 to 0.36 V). No diode reset of the architecture clears such a B at -40 C
-without costing the fs_cold catch, so the case stays in the pending list (overdrive_rearm).
+ss_cold after a burst of 2 V or more: MN4, with B pumped above VDD on its gate, holds A under
+MN2's threshold through any reset of the architecture's reset unit, and even a reset that clears
+B (MN4 at L = 2 um) leaves C below mid-rail at the 5.12 ms cap, since MP3 barely conducts at -40 C.
+Attempts 6 to 8 are the three recorded attempts on it; the overdrive rows at ss_cold stay in the
+pending list with armed reading 0 there. A reset device on B and C is proposed in the design notes.
