@@ -1,13 +1,10 @@
 import re
-import subprocess
 import time
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r'^"?(\w+) = ([^"]*)"?\s*$')
+from deck_case import figures, run_deck
+
 OUTPUTS = ("win_low", "win_falls", "win_lastfall", "win_lastlow", "win_clean", "win_drops")
 
 # expected per window; times in seconds
@@ -46,24 +43,10 @@ FAILING = ["flag_missing_event", "flag_missing_node", "flag_unequal", "flag_even
 
 
 def run(name, folder, include=True):
-    text = (CASES / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
-    if not include:
-        text = re.sub(r"(?ms)^\.include .*?^\.endc\n", "", text)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
+    edit = None if include else (lambda text: re.sub(r"(?ms)^\.include .*?^\.endc\n", "", text))
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True, timeout=120)
+    result = run_deck(name, folder, edit)
     return result, time.monotonic() - start
-
-
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = [float(word) for word in match.group(2).split()]
-    return found
 
 
 @pytest.mark.parametrize("name", sorted(EXPECTED))

@@ -1,12 +1,7 @@
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r'^"?(\w+) = ([^"]*)"?\s*$')
+from deck_case import failing, passing
+
 OUTPUTS = ("rec_tripped", "rec_high_in_reset", "rec_never_cleared", "rec_retrip", "rec_low_after",
            "rec_armed", "rec_done_held", "rec_event_ok", "rec_event_low", "rec_reset_us", "rec_high_us", "rec_release")
 
@@ -53,32 +48,6 @@ FAILING = [
 ]
 
 
-def run(name, folder):
-    text = (CASES / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    return subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                          capture_output=True, text=True, timeout=120)
-
-
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = [float(word) for word in match.group(2).split()]
-    return found
-
-
-def passing(name, folder):
-    result = run(name, folder)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "error" not in output.lower(), output
-    assert "warning" not in output.lower(), output
-    return figures(result.stdout), output
-
-
 @pytest.mark.parametrize("name", sorted(EXPECTED))
 def test_known_answer(name, tmp_path):
     found, output = passing(name, tmp_path)
@@ -90,8 +59,4 @@ def test_known_answer(name, tmp_path):
 
 @pytest.mark.parametrize("name", FAILING)
 def test_bad_input_fails(name, tmp_path):
-    result = run(name, tmp_path)
-    output = result.stdout + result.stderr
-    assert result.returncode != 0, output
-    assert "error: recovery.inc" in output, output
-    assert "rec_tripped =" not in output
+    failing(name, tmp_path, "error: recovery.inc", "rec_tripped")

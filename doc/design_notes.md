@@ -434,6 +434,25 @@ same proposal. Both load cell nodes that set the fs_cold catch (B and C carry 29
 wiring today) and add leakage paths to standby; the measured case they must meet is the overdrive
 bench at ss_cold, both polarities, with the 1.5 V catch at fs_cold and standby kept.
 
+## Overdrive at 2 V and 2.5 V
+
+`make overdrive` runs the overdrive bench at 2 V and 2.5 V, each run a burst upwards and then one
+downwards, each held tripped 1 ms, rearmed and held (whole circuit, extracted core, code 0 kept
+at every corner). The time is from det_rst's rise to the flag's first high reading in the reset.
+
+| corner | 2 V + / - | 2.5 V + / - |
+|---|---|---|
+| tt | re-armed, flag high after 2.2 / 2.3 us | re-armed, 13.7 / 29.3 us |
+| fs_cold | re-armed, 3.3 / 3.3 us | re-armed, 6.1 / 7.1 us |
+| ff_hot | re-armed, 0.04 / 0.04 us | re-armed, 0.06 / 0.06 us |
+| sf_hot | re-armed, 0.14 / 0.14 us | re-armed, 0.23 / 0.29 us |
+| ss_cold | never cleared (5.12 ms reset each), armed 0 | never cleared, armed 0 |
+
+Every re-armed case held the 1.28 ms hold to its end (resets of 1.32 to 1.34 ms), with no re-trip
+within 1 us of release and no drop in the hold, and done stayed high through every burst. At
+ss_cold the second burst met a cell still tripped from the first, so event_n was already low
+before it.
+
 ## The n-well junction in the benches
 
 The MOSFET models carry source and drain junctions but no n-well to substrate diode, so the
