@@ -214,6 +214,13 @@ margin is least (`signoff sim signoff/tripwire.toml ring --corner fs_cold,ss_col
 ss_cold, the same as the clean-clone CI run at the committed steps. quiet and rearm were not
 rerun at half steps on this cell.
 
+The overdrive bench was run at half steps at tt and fs_cold (breakpoints every 0.125 ns through
+both bursts, a 250 ns maximum step, on a copy, `signoff sim signoff/tripwire.toml overdrive
+--corner tt,fs_cold`) against `signoff sim` at the committed steps: the same verdicts (no re-trip,
+armed 1, done held, both polarities) and reset lengths (1.36 / 1.37 ms at tt, 1.32 / 1.33 ms at
+fs_cold), and the flag's first high reading in the reset within 0.4 us (tt 48.43 / 55.99 us
+against 48.41 / 55.97 us, fs_cold 9.01 / 10.16 us against 8.97 / 10.14 us).
+
 ## Breakpoints of a zero-width pulse
 
 The fine steps through each burst come from a pulse source on a dummy node, whose corners are
