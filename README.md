@@ -12,7 +12,7 @@ logic goes through the kit's stock OpenROAD flow. The reference manual is doc/da
 
 The cell is the dual latch of "Area-Efficient On-Chip Transient Detection Circuit for
 System-Level ESD Protection Against Transient-Induced Malfunction" (Chen and Ker, IEEE Trans.
-Device and Materials Reliability, 2019), section II, at the published n widths and twice the
+Device and Materials Reliability, 2019), section II, at the published n widths and three times the
 published p widths, with lengths chosen per device. Not every row is met yet: the results table
 below shows which, and signoff/pending gives the reasons.
 
@@ -65,27 +65,26 @@ rst_n rises, and no failure 62, the worst case.
 
 ## Results
 
-The table is spec/table.md of a clean-clone run of .ci/run (signoff 1.6c) on 2026-12-23, on the
-commit that sets MP5 to 20/0.16 um and ends a rearm's reset once the cell reads armed; it ended
-SIGNOFF OPEN with exit 0. The core is simulated extracted from its layout, and the reset unit, the
-Schmitt trigger and the kit buffers as schematic transistors, with the search logic in Icarus
-through ngspice's d_cosim. signoff words the status of every row with a transistor block in it
-as "on the schematic"; the model bench's rows (model_agree, core_catch_60) ran with the core
-extracted too. The logic rows come from Icarus and the OpenROAD flow. "Not measured" means that
-at least one run printed no figure for the row: for catch_typ, a cell that was armed before its
-burst (armed_before 1) and held no trip at the end. The same run gave `signoff run
+The table is spec/table.md of a clean-clone run of .ci/run (signoff 1.6c) on 2026-12-24, on the
+commit that puts the benches on physical rails (the n-well junction, logic bridges on the pin
+rails), adds the overdrive bench and the logic's armed verdict, and holds a rearm of a tripped
+cell 128 cycles after the flag reads high; it ended SIGNOFF OPEN with exit 0 in 1,877 s (31.3
+minutes, over the 30 minutes that CI aims at): pytest 39 s, signoff/tw_core.toml 11 s and
+signoff/tripwire.toml 1,808 s (1,347 s for the rows, 461 s for the faults). The wall time of
+each bench is printed at the end of the CI log. The core is simulated extracted from its layout,
+and the reset unit, the Schmitt trigger and the kit cells as schematic transistors, with the
+search logic in Icarus through ngspice's d_cosim. signoff words the status of every row with a
+transistor block in it as "on the schematic"; the model bench's rows (model_agree,
+core_catch_60) ran with the core extracted too. The logic rows come from Icarus and the OpenROAD
+flow. catch_typ reads missed with a figure: the ring bench prints a miss as the time from the first
+peak to the end of its window, a lower bound on the delay. The same run gave `signoff run
 signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS and the core row on the extracted core, 2,351 um2,
-both planted faults caught), and the two planted faults of signoff/tripwire.toml were caught
-(hold_length moves core_catch_60 to 1.617 V). That run shared the machine with `make codemap` and
-took 38.4 minutes on 8 cores. A second clean-clone run on the commit that brought these documents
-up to date, alone on the machine, gave the same table in 34.8 minutes, over the 30 minutes that CI
-aims at: pytest 42 s, signoff/tw_core.toml 15 s and signoff/tripwire.toml 2,008 s (1,401 s for the
-rows, 606 s for the faults). The wall time of each bench is printed at the end of the CI log.
+both planted faults caught), and the two planted faults of signoff/tripwire.toml were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Calibrated, typical: 1.0 V peak ringing of either polarity caught, flag low within 20 ns of the first peak | at most 20 |  | ns |  |  |  | not measured |
-| Calibrated, extracted core, every corner: 1.5 V peak ringing of either polarity caught, flag low within 30 ns of the first peak | at most 30 | 24.01 | ns | fs_cold amp=1.5 pol=-1 | 0 | 24.01 | met on the schematic |
+| Calibrated, typical: 1.0 V peak ringing of either polarity caught, flag low within 20 ns of the first peak | at most 20 | 395.9 | ns | tt amp=1.0 pol=1 | 395.9 | 395.9 | missed on the schematic |
+| Calibrated, extracted core, every corner: 1.5 V peak ringing of either polarity caught, flag low within 30 ns of the first peak | at most 30 | 24.051 | ns | fs_cold amp=1.5 pol=-1 | 0 | 24.051 | met on the schematic |
 | No trip on 250 mV peak ringing, both polarities, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | No trip on a 10 us supply ramp across 1.62 to 1.98 V, both directions, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | No trip on 250 mV peak ringing in 10 fixed-seed mismatch samples, each with its own search | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
@@ -95,39 +94,50 @@ rows, 606 s for the faults). The wall time of each bench is printed at the end o
 | After reset release the flag is high within 50 ns | at most 50 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | After re-arming, the flag holds high through the hold run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | A power-up ramp comes up re-armed: flag over VDD after the search | at least 0.9 | 1 |  | sf_hot | 1 | 1 | met on the schematic |
-| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 0.85882 | nA | tt | 0.85882 | 0.85882 | met on the schematic |
-| Stretch: standby current at 125 C, fast corner | at most 2000 | 7008.8 | nA | ff_hot | 7008.8 | 7008.8 | missed on the schematic (stretch) |
+| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 0.88114 | nA | tt | 0.88114 | 0.88114 | met on the schematic |
+| Stretch: standby current at 125 C, fast corner | at most 2000 | 7009.2 | nA | ff_hot | 7009.2 | 7009.2 | missed on the schematic (stretch) |
 | Model against transistors at typical, with the code the search found: minimum detected amplitude at 20, 60 and 200 MHz, worst error | at most 15 | 8.31 | % | tt | 8.31 | 8.31 | met on the schematic |
 | Search logic: failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Search logic: unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Search logic through the kit's stock OpenROAD flow: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Search logic: worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 2.452 | ns | tt | 2.452 | 2.452 | met |
-| Search logic: worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1221 | ns | tt | 0.1221 | 0.1221 | met |
+| Search logic: worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 2.397 | ns | tt | 2.397 | 2.397 | met |
+| Search logic: worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1465 | ns | tt | 0.1465 | 0.1465 | met |
 | Schmitt trigger rising threshold below B's tripped level at every corner | at most 0.65 | 0.56799 | V | fs_cold | 0.39458 | 0.56799 | met on the schematic |
 | Schmitt trigger falling threshold above the noise on an armed B | at least 0.15 | 0.25147 | V | ss_cold | 0.25147 | 0.46315 | met on the schematic |
 | No trip while idle after the ramp, rearmed at the corner supply | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The cell kept quiet still catches a 1.5 V control burst after its standby window, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Core alone, aged, kept code, typical: minimum detected amplitude at 60 MHz, worse polarity, within the 1.5 V of catch_all | at most 1.5 | 1.358 | V | tt | 1.358 | 1.358 | met on the schematic |
 | The cell kept quiet still catches a 1.5 V control burst in 10 fixed-seed mismatch samples | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| The processor's flag, a kit gate on the watched rails: high before a 1.5 V burst and low after its catch, every corner | at least 1 | 1 |  | tt amp=1.5 pol=1 | 1 | 1 | met on the schematic |
+| The processor's flag stays high through the 250 mV bursts and the ramp and falls after the control burst, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| After a 3 V burst of either polarity the rearmed cell neither trips again at release nor drops in its hold | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| After a 3 V burst of either polarity the rearm's reset clears the cell: the flag reads high during it | at most 0 | 2 |  | ss_cold | 0 | 2 | missed on the schematic |
+| After a 3 V burst of either polarity and its rearm the logic reads the cell armed | at least 1 | 0 |  | ss_cold | 0 | 1 | missed on the schematic |
+| A 3 V burst of either polarity leaves done high, and event_n low after it | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
 Catch delays from the same run, in ns (first peak to the flag's last fall; 0 where the flag was
 already low at the first peak). Every corner kept code 0.
 
 | corner | 1.0 V + | 1.0 V - | 1.5 V + | 1.5 V - |
 |---|---|---|---|---|
-| tt | no trip | no trip | 0 | 6.9 |
+| tt | no trip (over 395.9) | no trip (over 395.9) | 0 | 6.9 |
 | ss_cold | | | 0 | 7.4 |
 | ff_hot | | | 0 | 6.4 |
 | sf_hot | | | 0 | 6.1 |
 | fs_cold | | | 15.6 | 24.0 |
 
-The rearm's reset lasted 4 cycles at tt, ff_hot, sf_hot and fs_cold, and about 210 cycles at
-ss_cold, where the 1.5 V trip leaves B pumped to about VDD (released 2.13 ms after the rearm).
-The model bench at tt (extracted core, code 0) fitted vth_pos 1.59 V, vth_neg 1.71 V, tau_pos
-32.1 ns, tau_neg 2000 ns (its upper bound) and k 0.94, and the SV model's thresholds at 20, 60
-and 200 MHz lie within 8.3 % of the core's. The code map (doc/codemap.md) gives the thresholds
-before and after calibration at every corner. The rows that are not met, and the parts not
-built yet, stand in signoff/pending with their reasons; CI prints that list after every run.
+Recovery in the same run. After the rearm bench's 1.5 V trip, held 10 ms, the rearm's reset
+lasted 1.32 ms at tt, ff_hot, sf_hot and fs_cold, where the flag read high within 1 us, and
+3.35 ms at ss_cold, where it read high 2.04 ms into the reset; the logic read armed 1 at every
+corner. After 3 V of either polarity (overdrive bench) the cell was re-armed at tt (resets of
+1.36 and 1.37 ms), fs_cold, ff_hot and sf_hot (1.32 to 1.33 ms), with no re-trip and done held;
+at ss_cold neither reset cleared the cell in its 5.12 ms and armed read 0, which stands in
+signoff/pending. The model bench at tt (extracted core, code 0) fitted vth_pos 1.59 V, vth_neg
+1.71 V, tau_pos 32.1 ns, tau_neg 2000 ns (its upper bound) and k 0.94, and the SV model's
+thresholds at 20, 60 and 200 MHz lie within 8.3 % of the core's. The code map (doc/codemap.md,
+from an earlier commit, not rerun on the physical rails) gives the thresholds before and after
+calibration at every corner. The rows that are not met, and the parts not built yet, stand in
+signoff/pending with their reasons; CI prints that list after every run.
 
 ## Tools
 

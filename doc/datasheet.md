@@ -97,29 +97,37 @@ amplitude is the first peak on VDD.
 ## Results
 
 The table summarises `signoff run signoff/tripwire.toml` as run by a clean-clone run of .ci/run on
-2026-12-23 (signoff 1.6c, SIGNOFF OPEN, exit 0) on the commit with MP5 at 20/0.16 um and a rearm
-that ends once the cell reads armed, with the core extracted from its layout and the other blocks
-as schematic transistors. A row marked not met stands in signoff/pending with its reason.
+2026-12-24 (signoff 1.6c, SIGNOFF OPEN, exit 0) on the commit with the benches on physical rails,
+the overdrive bench and the logic's armed verdict, with the core extracted from its layout and the
+other blocks as schematic transistors. A row marked not met stands in signoff/pending with its
+reason.
 
 | row | limit | result | where | from | status |
 |---|---|---|---|---|---|
-| catch_typ: 1.0 V caught within 20 ns, tt | 20 ns | no trip at 1.0 V, either polarity | tt | extracted core | not met |
+| catch_typ: 1.0 V caught within 20 ns, tt | 20 ns | no trip at 1.0 V, either polarity (delay over 395.9 ns, the end of the window) | tt | extracted core | not met, out of reach |
 | catch_all: 1.5 V caught within 30 ns, every corner | 30 ns | 15.6 ns (+) and 24.0 ns (-) at fs_cold; 0 and 6.9 ns at tt; 0 and 7.4 ns at ss_cold; 0 and 6.4 ns at ff_hot; 0 and 6.1 ns at sf_hot | every corner | extracted core | met |
 | no_trip_ring: 250 mV, both polarities | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ramp: 10 us ramp, 1.62 to 1.98 V | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ring_mc, no_trip_ramp_mc | 0 trips | 0 in each of 10 samples | tt | extracted core | met |
 | settle, settle_mc | 64 cycles | 62.4 (23.4 at ff_hot) | every corner, 10 samples | extracted core | met |
-| rearm: flag high within 50 ns of release | 50 ns | 0 ns; the rearm's reset lasted 4 cycles at tt, ff_hot, sf_hot and fs_cold and about 210 at ss_cold | every corner | extracted core | met |
+| rearm: flag high within 50 ns of release | 50 ns | 0 ns; the rearm's reset after the 1.5 V trip lasted 1.32 ms at tt, ff_hot, sf_hot and fs_cold and 3.35 ms at ss_cold | every corner | extracted core | met |
 | rearm_hold: no drop after a rearm | 0 | 0 | every corner | extracted core | met |
 | powerup: flag over VDD after the search | 0.9 | 1 | every corner | extracted core | met |
-| standby: 1.8 V, 27 C | 100 nA | 0.86 nA | tt | extracted core | met |
+| standby: 1.8 V, 27 C | 100 nA | 0.88 nA | tt | extracted core | met |
 | standby_hot (stretch) | 2 uA | 7.0 uA | ff_hot | extracted core | not met, stretch |
 | model_agree: 20, 60, 200 MHz | 15 % | 8.3 % | tt | model against extracted core | met |
 | logic_bench: failures | 0 | 0 | | Icarus | met |
 | logic_reset: unknown outputs | 0 | 0 | | Icarus | met |
 | flow_route: routing and antenna violations | 0 | 0 | slow, fast | OpenROAD flow | met |
-| flow_setup: worst setup slack, 5 % derate | 0 ns | 2.45 ns | slow, fast | OpenROAD flow | met |
-| flow_hold: worst hold slack, 5 % derate | 0 ns | 0.122 ns | slow, fast | OpenROAD flow | met |
+| flow_setup: worst setup slack, 5 % derate | 0 ns | 2.40 ns | slow, fast | OpenROAD flow | met |
+| flow_hold: worst hold slack, 5 % derate | 0 ns | 0.147 ns | slow, fast | OpenROAD flow | met |
+
+Recovery after 3 V of either polarity, held tripped 1 ms (overdrive bench, same run): re-armed at
+tt, fs_cold, ff_hot and sf_hot with no re-trip at release, no drop in the hold, armed 1 and done
+held; at ss_cold the cell is not cleared and armed reads 0 (not met, pending). At 2 V and 2.5 V
+(`make overdrive`, outside CI) the same holds, ss_cold included. The processor's flag event_n,
+a kit gate on the watched rails, is high before each 1.5 V burst and low after its catch at every
+corner, and stays high through the 250 mV bursts and the ramp.
 
 The design's own rows in the same run: the Schmitt trigger's rising threshold is at most 0.568 V
 (fs_cold, against 0.65 V) and its falling threshold at least 0.251 V (ss_cold, against 0.15 V);
@@ -204,11 +212,12 @@ unit and the Schmitt trigger are not drawn.
 
 | row | best figure | cause |
 |---|---|---|
-| catch_typ | the core alone catches 1.358 V at tt with the core extracted (model bench); no trip at 1.0 V | tt keeps code 0, since no code fails its hold window there, and every bare cell that caught lower lost the armed state at ff_hot or the reset at ss_cold (doc/attempts/catch.md) |
+| catch_typ | the core alone catches 1.358 V at tt with the core extracted (model bench); no trip at 1.0 V | tt keeps code 0, since no code fails its hold window there, and every bare cell that caught lower lost the armed state at ff_hot or the reset at ss_cold (the catch_typ attempt records) |
+| overdrive_stranded, overdrive_armed | at ss_cold no rearm clears the cell after 2 V or more of either polarity; a reset that clears B (MN4 at L = 2 um) still leaves C at -0.02 V and the cell trips again at release | MN4, with B pumped above VDD on its gate, holds A under MN2's threshold against the diode-connected MP5 at -40 C (the rearm record) |
 | standby_hot (stretch) | 7.0 uA at ff_hot | subthreshold leakage of the cell at 125 C |
 
-A burst larger than 1.5 V at ss_cold pumps B further above the supply (1.80 V after 1.6 V, scratch
-deck with MP5 at 32/0.16 um), and the diode reset then cannot lift A to where MN2 conducts, so a
-rearm at ss_cold does not clear that cell.
-This is a limit of the architecture's reset unit, which acts on A and D only, and it stands in
-the pending list as overdrive_rearm (doc/attempts/rearm.md).
+After the recovery from a burst of 2 V or more the rearm's reset has held the cell 1.3 ms, and at
+fs_cold a reset that long leaves the cell less sensitive for a while after it: a 650 us reset moved
+the fs_cold threshold 1 ms later to 1.514 / 1.499 V on the code-map core deck (scratch run of the
+rearm record, extracted core); the 1.28 ms hold was not measured. An armed cell is rearmed in four
+cycles, so the catch after an ordinary rearm is unchanged.

@@ -490,6 +490,21 @@ chatter until the step collapsed at 0.94 us. The registers are unknown until rst
 two edges; the output bridges take unknown as low, since an unknown at half the rail put the
 and2b mask and the or2b event gate at their threshold (ring bench at tt, `signoff sim`).
 
+## What moved with the physical rails
+
+The whole CI was rerun on a clean clone after the benches took the n-well junction and the
+pin-referenced bridges (with the new logic and the overdrive rows in the same commit), against
+the clean-clone run of the commit before (both `make test` through .ci/run, extracted core).
+The 1.5 V catch delays did not move beyond 0.1 ns (fs_cold 15.6 / 24.0 ns, tt 0 / 6.9 ns, ss_cold
+0 / 7.4 ns, ff_hot 0 / 6.4 ns, sf_hot 0 / 6.1 ns), nor did settle (62.4 cycles, 23.4 at ff_hot),
+the Schmitt thresholds, model_agree (8.31 %) or core_catch_60 (1.358 V). Standby at tt went from
+0.859 to 0.881 nA, with the junction's leakage now in the IP's current, and at ff_hot from 7,008.8
+to 7,009.2 nA. The flow's slack moved with the logic (setup 2.452 to 2.397 ns, hold 0.122 to
+0.147 ns). The rearm after the 1.5 V trip now lasts 1.32 ms at tt, ff_hot, sf_hot and fs_cold
+(the 128-cycle hold for a tripped cell) instead of four cycles, and 3.35 ms at ss_cold instead of
+2.13 ms; every row it feeds stayed met. catch_typ now reads missed at 395.9 ns, the lower bound
+that the ring bench prints for a miss, instead of not measured.
+
 ## Ground bounce: VSS alone at 1.5 V
 
 With the bridges on the pin rails, VSS alone rang at 1.5 V of either polarity at tt (ring bench,
