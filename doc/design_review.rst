@@ -168,7 +168,7 @@ says so.
    * - C10
      - The diode reset arms the cell at ss_cold only slowly.
      - high
-     - The search's clearing resets last four cycles (40 us); a rearm's lasts until the flag has read high at two clock edges, from four up to 512 cycles (5.12 ms); MP1 at 2 um; MP5 at 20/0.16 um and det_rst from a buf_16, so that a 1.5 V trip held 10 ms at ss_cold, which pumps B to about VDD, arms in about 2 ms (doc/attempts/rearm.md). A larger burst at ss_cold is still not rearmed (overdrive_rearm, pending).
+     - The search's clearing resets last four cycles (40 us); a rearm's lasts until the flag has read high at two clock edges, from four up to 512 cycles (5.12 ms); MP1 at 2 um; MP5 at 20/0.16 um and det_rst from a buf_16, so that a 1.5 V trip held 10 ms at ss_cold, which pumps B to about VDD, arms in about 2 ms (doc/attempts/rearm.md). A larger burst is covered by X1 and X2.
      - rearm at every corner after 10 ms tripped.
    * - C11
      - The default gmin sets the settled armed levels.

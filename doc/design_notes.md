@@ -136,8 +136,7 @@ not committed) armed the cell 2.0 ms into the reset with MP5 at 20/0.16 um, and 
 so a release two synchronised flag samples after that is safe. The RST level decides as much as MP5's width: with a buf_8 (RST 1.43 V) a 24 um MP5
 never armed the cell in 2 ms, with a buf_12 (1.50 V) it took 1.26 ms and with a buf_16 0.50 ms.
 The scan and its costs are in doc/attempts/rearm.md. A larger burst pumps B further (1.80 V
-after 1.6 V), and that cell is still not rearmed at ss_cold; it stays in the pending list
-(overdrive_rearm).
+after 1.6 V); the note on recovery after a burst beyond the catch rows takes it up.
 
 ## A fixed long rearm cost the catch at fs_cold
 
