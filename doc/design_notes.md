@@ -360,6 +360,13 @@ clearing reset and the same falling-edge code as the search's final step, so the
 burst in the state the search leaves. Every bench starts with a 10 us power-up ramp from 50 mV
 and runs the search from there, so the cell starts from the state that power-up gives it.
 
+Since the logic reads the flag only while armed_valid is low, which takes in each clearing reset
+and the two armed samples after it, no burst may fall in that window: a receiver that toggles
+during a burst voids the co-simulation. The quiet bench's two 250 mV bursts therefore come 100 ns
+after the rearm's verdict, 55.1 us after the kept code was applied, the earliest that the
+processor sees the cell armed; the bench stops with an error if the verdict comes later than
+50 ns before a burst. The earlier schedule met the cell 100 ns after the kept code.
+
 At ff_hot and sf_hot a positive 1.5 V burst trips the cell on its first rising edge, and the
 flag falls up to 1.4 ns before the first peak. ring reports such a catch as 0 ns after the
 first peak, since the flag is low at the peak; a negative delay read like a sign error.
