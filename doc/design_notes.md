@@ -219,6 +219,11 @@ both bursts, a 250 ns maximum step, on a copy, `signoff sim signoff/tripwire.tom
 armed 1, done held, both polarities) and reset lengths (1.36 / 1.37 ms at tt, 1.32 / 1.33 ms at
 fs_cold), and the flag's first high reading in the reset within 0.4 us (tt 48.43 / 55.99 us
 against 48.41 / 55.97 us, fs_cold 9.01 / 10.16 us against 8.97 / 10.14 us).
+On the physical rails (the n-well junction and the pin-referenced bridges) ring at 1.5 V and
+quiet were rerun at half steps at tt on a copy: ring 0 / 6.864 ns against 0 / 6.864 ns at the
+committed steps (clean-clone CI run), and quiet with no trips, settle 62.4 cycles, idd_na 0.88117
+against 0.88114, control burst caught and event_ok 1 in both. The rearm bench was not rerun at half
+steps on the physical rails.
 
 ## Breakpoints of a zero-width pulse
 
