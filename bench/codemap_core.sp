@@ -1,6 +1,6 @@
 codemap core: the analog top at one trim code, aged 1 ms after a clearing reset, one burst
 * tools/codemap.py sets the corner lines (process, .temp, vdd), code and hold, and $ROOT.
-* hold = 0: the bisection deck of tools/bisect.py; hold = 1: the settled armed state at the code.
+* hold = 0: the bisection deck of tools/amp_search.py; hold = 1: the settled armed state at the code.
 
 * corner
 .param MC_MM_SWITCH=0

@@ -210,7 +210,7 @@ says so.
      - The delay budget assumed a trip on the first peak.
      - high
      - The bisection tool reports the lowest amplitude that trips and the lowest whose delay meets the row; the cell is judged on the second.
-     - tools/bisect.py tests (a trip on the third peak); ring at every corner.
+     - tools/amp_search.py tests (a trip on the third peak); ring at every corner.
    * - W2
      - tt keeps code 0 whatever the unit.
      - high
@@ -285,8 +285,9 @@ says so.
    * - X9
      - tools/bisect.py shadows the standard library's module.
      - low
-     - Not built yet.
-     - Not built yet.
+     - The tool is tools/amp_search.py; the path guards in tools/ are removed and the scripts
+       and tests import the tools by name.
+     - pytest (tests/test_amp_search.py, tests/test_codemap.py import the tools by name).
    * - Y1
      - The harness masked the flag after done, so armed would read 0 and event_n was never
        judged.

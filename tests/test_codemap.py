@@ -1,13 +1,12 @@
 """The code map's parsing: the search count, printed figures and the deck's corner lines."""
-import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("codemap", ROOT / "tools" / "codemap.py")
-codemap = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(codemap)
+sys.path.insert(0, str(ROOT / "tools"))
+import codemap  # noqa: E402
 
 
 @pytest.mark.parametrize("settle, first, kept", [
@@ -62,6 +61,6 @@ def test_template_missing_a_corner_line_fails():
 
 
 def test_unarmed_trials_are_named():
-    text = ("bisect.py: error: core_code_15.sp amp 0.25 V pol +1 (/x/pos_0.25): not armed: the flag was low\n"
+    text = ("amp_search.py: error: core_code_15.sp amp 0.25 V pol +1 (/x/pos_0.25): not armed: the flag was low\n"
             "core_code_15.sp amp 3 V pol -1 (/x/neg_3): not armed: the flag was low\n")
     assert codemap.NOT_ARMED.findall(text) == [("0.25", "+1"), ("3", "-1")]

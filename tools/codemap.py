@@ -6,32 +6,28 @@ Usage:
 
 Per corner: the whole-circuit quiet bench through signoff (the search once); the first failing
 code from its settle_cycles (17 + 3k rising edges after rst_n for a first failure at code k, 62
-for none; kept = max(k - 2, 0)); tools/bisect.py on bench/codemap_core.sp at codes 0, 15 and the
+for none; kept = max(k - 2, 0)); tools/amp_search.py on bench/codemap_core.sp at codes 0, 15 and the
 kept one; the kept code's armed state from an operating point and 10 ms from it. Every failure is
 written into the map, which is written even when a step fails; the exit code is then 1. At most
 --jobs simulations run at once (one ngspice each).
 """
-import sys
-from pathlib import Path
-
-if sys.path and Path(sys.path[0] or ".").resolve() == Path(__file__).resolve().parent:
-    sys.path.pop(0)  # keep tools/bisect.py from shadowing the standard library's bisect
-    sys.path.append(str(Path(__file__).resolve().parent))
-
 import argparse
 import hashlib
-import importlib.util
 import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from datetime import datetime
+from pathlib import Path
+
+import amp_search
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK_NAME = "bench/codemap_core.sp"
@@ -66,15 +62,7 @@ ROW_LINE = re.compile(r"^row (\w+), (.*)$")
 NOT_ARMED = re.compile(r"amp (\S+) V pol ([-+]\d) \([^)]*\): not armed")
 
 
-def load_bisect():
-    """tools/bisect.py under another name: its file name shadows the standard library's bisect."""
-    spec = importlib.util.spec_from_file_location("bisect_tool", ROOT / "tools" / "bisect.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-tool = load_bisect()
+tool = amp_search
 
 
 class MapError(Exception):
@@ -248,7 +236,7 @@ def run_bisect(corner, code, out, pdk_root):
     deck.write_text(corner_deck(TEMPLATE.read_text(), corner, code, False, pdk_root))
     work = folder / f"bisect_code_{code}"
     shutil.rmtree(work, ignore_errors=True)
-    command = [sys.executable, str(ROOT / "tools" / "bisect.py"), str(deck), "--pol", "both",
+    command = [sys.executable, str(ROOT / "tools" / "amp_search.py"), str(deck), "--pol", "both",
                "--lo", f"{BRACKET[0]:g}", "--hi", f"{BRACKET[1]:g}", "--resolution", f"{RESOLUTION:g}",
                "--row-ns", f"{ROW_NS:g}", "--jobs", "1", "--allow-open", "--work", str(work),
                "--ngspice", " ".join(NGSPICE)]
@@ -267,7 +255,7 @@ def run_bisect(corner, code, out, pdk_root):
         corner.status[code] = "run failed"
         errors = [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("trial ")]
         errors = [line for line in errors if not line.startswith("(run folders kept")]
-        raise MapError(f"bisect at code {code}: " + " ".join(errors[-4:]).replace("bisect.py: error: ", "")
+        raise MapError(f"bisect at code {code}: " + " ".join(errors[-4:]).replace("amp_search.py: error: ", "")
                        + f"; run folders in {shown}")
     figures = tool.read_figures(result.stdout)
     wanted = [f"{figure}_{sign}" for figure in ("trip_v", "meets_v") for sign in ("pos", "neg")]
@@ -469,7 +457,7 @@ def write_map(path, corners, asked, command, taken, elapsed, hashes, changed):
              f"comes from settle_cycles: {EDGES_FIRST} + {EDGES_PER_CODE}k rising clock edges after rst_n "
              f"for a first failure at code k, {EDGES_NONE} for none; kept = max(k - {BACKOFF}, 0), none: 0, "
              "checked against the code quiet prints.",
-             f"- Minimum detected amplitude: tools/bisect.py on bench/codemap_core.sp, both polarities, "
+             f"- Minimum detected amplitude: tools/amp_search.py on bench/codemap_core.sp, both polarities, "
              f"bracket {BRACKET[0]:g} to {BRACKET[1]:g} V, resolution {RESOLUTION * 100:g} %. The analog top "
              "alone with kit buffers on RST and the code lines: power-up, a 40 us clearing reset, the code "
              "5 us after release, one 60 MHz burst (theta 1e7 /s, VSS a quarter 10 ns later) 1 ms after "

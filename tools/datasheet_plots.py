@@ -7,15 +7,10 @@ RECORD.json is the model bench's record (model.json in its run folder, kept in d
 kept code, the fitted parameters, the core's thresholds and the SV model's. The model's curve
 between the SV points comes from the same equations in tools/model_fit.py.
 """
-import sys
-from pathlib import Path
-
-if sys.path and Path(sys.path[0] or ".").resolve() == Path(__file__).resolve().parent:
-    sys.path.pop(0)  # keep tools/bisect.py from shadowing the standard library's bisect
-    sys.path.append(str(Path(__file__).resolve().parent))
-
 import importlib.util
 import json
+import sys
+from pathlib import Path
 
 import matplotlib
 

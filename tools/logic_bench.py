@@ -1,16 +1,11 @@
-import sys
-from pathlib import Path
-
-if sys.path and Path(sys.path[0] or ".").resolve() == Path(__file__).resolve().parent:
-    sys.path.pop(0)  # keep tools/bisect.py from shadowing the standard library's bisect
-    sys.path.append(str(Path(__file__).resolve().parent))
-
 import argparse
 import os
 import re
 import shlex
 import subprocess
+import sys
 import time
+from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "tw_search_bench"

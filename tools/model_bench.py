@@ -4,13 +4,6 @@ Runs as a signoff command bench from the project root at one corner. It writes i
 $SIGNOFF_DIR with $SIGNOFF_HEADER (models, corner, options) and $SIGNOFF_NETLIST (the three
 leaves) included, and exits non-zero when a simulation, a bisection, the fit or the model fails.
 """
-import sys
-from pathlib import Path
-
-if sys.path and Path(sys.path[0] or ".").resolve() == Path(__file__).resolve().parent:
-    sys.path.pop(0)  # keep tools/bisect.py from shadowing the standard library's bisect
-    sys.path.append(str(Path(__file__).resolve().parent))
-
 import argparse
 import csv
 import functools
@@ -21,8 +14,10 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -118,7 +113,7 @@ def ngspice(folder, deck_name, raw_name, timeout, op_fallback_ok=False):
     if result.returncode != 0:
         raise BenchError(f"{folder / deck_name}: ngspice exit code {result.returncode}: " + tail(text))
     bad = [line.strip() for line in text.splitlines()
-           if load("bisect").ERROR_LINE.search(line) or COSIM_FAULT.search(line) or (OP_FALLBACK.search(line) and not op_fallback_ok)]
+           if load("amp_search").ERROR_LINE.search(line) or COSIM_FAULT.search(line) or (OP_FALLBACK.search(line) and not op_fallback_ok)]
     if bad:
         raise BenchError(f"{folder / deck_name}: ngspice printed: " + "; ".join(bad[:4]))
     return result.stdout
@@ -126,7 +121,7 @@ def ngspice(folder, deck_name, raw_name, timeout, op_fallback_ok=False):
 
 def tail(text, lines=4):
     """The last lines of a log on one line."""
-    return " / ".join(load("bisect").tail(text, lines).splitlines())
+    return " / ".join(load("amp_search").tail(text, lines).splitlines())
 
 
 # the analog top's state
@@ -206,11 +201,11 @@ def views_of(netlist_text):
 
 
 def read_vectors(path, names):
-    """The transient plot's vectors of an ngspice raw file as numpy arrays, checked by bisect.py's reader."""
-    bisect_tool = load("bisect")
+    """The transient plot's vectors of an ngspice raw file as numpy arrays, checked by amp_search.py's reader."""
+    search_tool = load("amp_search")
     try:
-        return bisect_tool.read_raw(path, names)
-    except bisect_tool.BisectError as err:
+        return search_tool.read_raw(path, names)
+    except search_tool.BisectError as err:
         raise BenchError(str(err))
 
 
@@ -294,13 +289,13 @@ def core_deck(f_hz, code, levels, header, netlist, pdk_root):
 
 
 def run_core(work, f_hz, deck_text, timeout):
-    """trip_v_pos and trip_v_neg of the core at one frequency, from tools/bisect.py."""
+    """trip_v_pos and trip_v_neg of the core at one frequency, from tools/amp_search.py."""
     folder = work / f"core_{f_hz / 1e6:g}MHz"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     deck = folder / "core.sp"
     deck.write_text(deck_text)
-    command = [sys.executable, str(TOOLS / "bisect.py"), str(deck), "--pol", "both",
+    command = [sys.executable, str(TOOLS / "amp_search.py"), str(deck), "--pol", "both",
                "--lo", f"{BRACKET[0]:g}", "--hi", f"{BRACKET[1]:g}", "--resolution", f"{RESOLUTION:g}",
                "--row-ns", "1000", "--f", f"{f_hz:g}", "--jobs", "1", "--timeout", f"{timeout:g}",
                "--work", str(folder / "trials")]
@@ -360,13 +355,13 @@ class ModelTrial(NamedTuple):
 
 
 def model_threshold(binary, f_hz, pol):
-    """Lowest amplitude at which the SV model trips, by the log bisection of tools/bisect.py."""
-    bisect_tool = load("bisect")
+    """Lowest amplitude at which the SV model trips, by the log bisection of tools/amp_search.py."""
+    search_tool = load("amp_search")
     def run(amp):
         return ModelTrial(model_trips(binary, f_hz, pol, amp))
     lo, hi = BRACKET[0] / 10, BRACKET[1] * 10
     known = {lo: run(lo), hi: run(hi)}
-    found = bisect_tool.bisect(run, bisect_tool.trips, lo, hi, MODEL_RESOLUTION, known)
+    found = search_tool.bisect(run, search_tool.trips, lo, hi, MODEL_RESOLUTION, known)
     if found.relation != "=":
         raise BenchError(f"SV model at {f_hz / 1e6:g} MHz, pol {pol:+d}: threshold outside [{lo:g}, {hi:g}] V")
     return found.value

@@ -8,18 +8,13 @@ POINTS.csv holds the header `f_hz,pol,trip_v` and one row per measured threshold
 peak of the VDD disturbance). The fitted parameters and the fit's error are printed as
 `name = number`; a bad input or a failed fit exits non-zero.
 """
-import sys
-from pathlib import Path
-
-if sys.path and Path(sys.path[0] or ".").resolve() == Path(__file__).resolve().parent:
-    sys.path.pop(0)  # keep tools/bisect.py from shadowing the standard library's bisect
-    sys.path.append(str(Path(__file__).resolve().parent))
-
 import argparse
 import functools
 import json
 import math
+import sys
 import time
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np

@@ -1,14 +1,9 @@
 """Run a command, then print its wall time and the wall time of each bench run it left."""
-import sys
-from pathlib import Path
-
-if sys.path and Path(sys.path[0] or ".").resolve() == Path(__file__).resolve().parent:
-    sys.path.pop(0)  # keep tools/bisect.py from shadowing the standard library's bisect
-    sys.path.append(str(Path(__file__).resolve().parent))
-
 import os
 import subprocess
+import sys
 import time
+from pathlib import Path
 
 
 def bench_times(root, since):

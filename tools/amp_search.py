@@ -1,8 +1,8 @@
 """Minimum detected amplitude of a ringing burst, by log bisection on one ngspice deck.
 
 Usage:
-    bisect.py DECK [--pol 1|-1|both] [--lo V] [--hi V] [--resolution R] [--row-ns NS] ...
-    bisect.py worst NAME=FILE ... [--figure trip_v|meets_v]
+    amp_search.py DECK [--pol 1|-1|both] [--lo V] [--hi V] [--resolution R] [--row-ns NS] ...
+    amp_search.py worst NAME=FILE ... [--figure trip_v|meets_v]
 
 Deck contract:
 - A complete ngspice deck with exactly one line `.param amp=NUMBER pol=NUMBER`. Each trial is a
@@ -24,21 +24,17 @@ then trip_v and meets_v as the worst of the polarities run). Progress goes to st
 failure (ngspice exit code, an error line, no raw file, a truncated one, a missing vector or tb line)
 exits non-zero.
 """
-import sys
-from pathlib import Path
-
-if sys.path and Path(sys.path[0] or ".").resolve() == Path(__file__).resolve().parent:
-    sys.path.pop(0)  # run as a script: keep this file from shadowing the standard library's bisect
-
 import argparse
 import math
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from spicelib import RawRead
@@ -381,9 +377,9 @@ def read_figures(text):
 
 
 def worst_main(argv):
-    parser = argparse.ArgumentParser(prog="bisect.py worst",
+    parser = argparse.ArgumentParser(prog="amp_search.py worst",
                                      description="worst threshold over saved bisection outputs")
-    parser.add_argument("inputs", nargs="+", metavar="NAME=FILE", help="a corner name and its bisect.py output")
+    parser.add_argument("inputs", nargs="+", metavar="NAME=FILE", help="a corner name and its amp_search.py output")
     parser.add_argument("--figure", default="meets_v", choices=("trip_v", "meets_v"))
     args = parser.parse_args(argv)
     results = {}
@@ -409,7 +405,7 @@ def worst_main(argv):
 # CLI
 
 def parse_args(argv):
-    parser = argparse.ArgumentParser(prog="bisect.py", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(prog="amp_search.py", description=__doc__.split("\n")[0])
     parser.add_argument("deck", type=Path)
     parser.add_argument("--pol", choices=("1", "-1", "both"), default="both")
     parser.add_argument("--lo", type=float, default=0.25, help="bracket low end, V (must not trip)")
@@ -459,7 +455,7 @@ def main(argv=None):
             return worst_main(argv[1:])
         return bisect_main(argv)
     except BisectError as err:
-        print(f"bisect.py: error: {err}", file=sys.stderr)
+        print(f"amp_search.py: error: {err}", file=sys.stderr)
         return 1
 
 
@@ -508,7 +504,7 @@ def bisect_main(argv):
         for line in failures:
             print(f"bracket: {line}", file=sys.stderr)
         if not args.allow_open:
-            print(f"bisect.py: error: threshold outside the bracket [{args.lo:g}, {args.hi:g}] V "
+            print(f"amp_search.py: error: threshold outside the bracket [{args.lo:g}, {args.hi:g}] V "
                   "(--allow-open reports it and exits 0)", file=sys.stderr)
             return 1
     if args.work is None:

@@ -1,5 +1,4 @@
-"""Known-answer tests of tools/bisect.py on behavioural decks (tests/cases/bisect_*)."""
-import importlib.util
+"""Known-answer tests of tools/amp_search.py on behavioural decks (tests/cases/bisect_*)."""
 import re
 import shutil
 import subprocess
@@ -11,18 +10,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-TOOL = ROOT / "tools" / "bisect.py"
+TOOL = ROOT / "tools" / "amp_search.py"
 FAKE = CASES / "bisect_fake_ngspice.py"
 
-def load_tool():
-    """tools/bisect.py under another name: `import bisect` gives the standard library's module."""
-    spec = importlib.util.spec_from_file_location("bisect_tool", TOOL)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-tool = load_tool()
+sys.path.insert(0, str(ROOT / "tools"))
+import amp_search as tool  # noqa: E402
 
 RESOLUTION = 0.02
 FIGURE = re.compile(r"^(\w+) = (\S+)$")

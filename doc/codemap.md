@@ -9,7 +9,7 @@ Schematic netlists (sha1 of the files at the start of the run): spice/tripwire.s
 What was run, per corner:
 
 - The search: `signoff sim signoff/tripwire.toml quiet --corner C --schematic --samples 0 -j 1 --out build/codemap/quiet_C` (schematic netlists, the nominal quiet rows, no mismatch samples). The first failing code in the hold window comes from settle_cycles: 17 + 3k rising clock edges after rst_n for a first failure at code k, 62 for none; kept = max(k - 2, 0), none: 0, checked against the code quiet prints.
-- Minimum detected amplitude: tools/bisect.py on bench/codemap_core.sp, both polarities, bracket 0.25 to 3 V, resolution 2 %. The analog top alone with kit buffers on RST and the code lines: power-up, a 40 us clearing reset, the code 5 us after release, one 60 MHz burst (theta 1e7 /s, VSS a quarter 10 ns later) 1 ms after release. Codes 0 and 15, and the kept code (before and after calibration: code 0 and the kept code).
+- Minimum detected amplitude: tools/amp_search.py on bench/codemap_core.sp, both polarities, bracket 0.25 to 3 V, resolution 2 %. The analog top alone with kit buffers on RST and the code lines: power-up, a 40 us clearing reset, the code 5 us after release, one 60 MHz burst (theta 1e7 /s, VSS a quarter 10 ns later) 1 ms after release. Codes 0 and 15, and the kept code (before and after calibration: code 0 and the kept code).
 - Settled hold: an operating point from the armed state (A high, B 0, C high, D low) at the kept code, gmin 1e-15, then 10 ms at a 500 ns maximum step; holds if B stays below VDD/4. Levels are against VSS at the pin.
 - ngspice runs of the deck: `ngspice -D ngbehavior=hsa -D ng_nomodcheck -b`, one thread, as signoff starts ngspice for sky130.
 

@@ -137,7 +137,7 @@ is caught at every corner and in every mismatch sample (control_catch); the core
 ## Threshold before and after calibration
 
 The minimum detected amplitude is the lowest first peak of the specified 60 MHz ringing that
-leaves the flag low, bisected to 2 % by tools/bisect.py, 1 ms after the clearing reset. Before
+leaves the flag low, bisected to 2 % by tools/amp_search.py, 1 ms after the clearing reset. Before
 calibration is code 0, the bare cell; after calibration is the code the search keeps. The figures
 come from `make codemap` (doc/codemap.md, 2026-12-23 17:04 UTC, the committed cell), which runs
 the schematic netlists of all three blocks. Every corner keeps code 0, so the two columns agree.

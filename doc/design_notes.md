@@ -426,8 +426,10 @@ Python puts a script's own folder first on its module path, so tools/bisect.py s
 standard library's bisect in every script run from tools/. The scripts ran under the Python 3.11
 that earlier runs used. In a clean clone whose python3 refused pip (an externally managed system
 Python, 3.13), the packages went into a venv, and there SciPy's import of random stopped
-tools/model_fit.py; why 3.11 never reached the module was not looked into. Every script in tools/ now drops its own folder from the
-front of the path before its imports, and .ci/run makes a venv where pip is refused.
+tools/model_fit.py; why 3.11 never reached the module was not looked into. Every script in tools/ then
+dropped its own folder from the front of the path before its imports, and .ci/run makes a venv
+where pip is refused. Fix, since: the tool is tools/amp_search.py, a name no standard module has,
+and the path guards are gone; the scripts import each other by name from their own folder.
 
 ## Recovery after a burst beyond the catch rows
 
