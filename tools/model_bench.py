@@ -61,8 +61,12 @@ def load(name):
     return module
 
 
+STARTED = time.monotonic()
+
+
 def log(text):
-    print(f"model: {text}", file=sys.stderr, flush=True)
+    """A progress line on stderr, with the seconds since the bench started."""
+    print(f"model: {time.monotonic() - STARTED:6.1f} s: {text}", file=sys.stderr, flush=True)
 
 
 # decks
@@ -395,8 +399,18 @@ def write_points(path, thresholds):
 def parse_args(argv):
     parser = argparse.ArgumentParser(prog="model_bench.py", description=__doc__.split("\n")[0])
     parser.add_argument("--timeout", type=float, default=1200, help="seconds per ngspice run")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="core bisections at once")
+    parser.add_argument("--jobs", type=int, default=None,
+                        help=f"core bisections at once (default: MODEL_BENCH_JOBS, else {JOBS})")
     args = parser.parse_args(argv)
+    # signoff passes no option to a command bench: a shared machine sets the jobs here
+    if args.jobs is None:
+        jobs = os.environ.get("MODEL_BENCH_JOBS", "").strip() or str(JOBS)
+        try:
+            args.jobs = int(jobs)
+        except ValueError:
+            parser.error(f"MODEL_BENCH_JOBS: not a whole number: {jobs}")
+    if args.jobs < 1:
+        parser.error("the jobs must be at least 1")
     # more points for the datasheet's curve, outside the fit and the agreement figure
     extra = os.environ.get("MODEL_BENCH_EXTRA_MHZ", "").replace(",", " ").split()
     try:
