@@ -82,3 +82,63 @@ def test_run_cores_keys_results_and_raises_every_failure(monkeypatch):
     assert found == {"a": {1: 1.0, -1: 0.5}, "b": {1: 2.0, -1: 1.0}}
     with pytest.raises(bench.BenchError, match="failed at 3e\\+08.*failed at 4e\\+08"):
         bench.run_cores({"c": ("x", 3e8, "bad"), "d": ("y", 4e8, "bad"), "e": ("z", 5e8, "ok")}, 2, 10)
+
+@pytest.mark.parametrize("threshold", [0.031, 0.3, 1.0, 1.358, 1.6094262768287413, 2.5, 39.9])
+def test_last_bracket_is_where_the_bisection_ends(threshold):
+    search_tool = bench.load("amp_search")
+    lo, hi = bench.BRACKET[0] / 10, bench.BRACKET[1] * 10
+    trial = bench.ModelTrial
+    run = lambda amp: trial(amp >= threshold)
+    found = search_tool.bisect(run, search_tool.trips, lo, hi, bench.MODEL_RESOLUTION, {lo: run(lo), hi: run(hi)})
+    low, high = bench.last_bracket(lo, hi, bench.MODEL_RESOLUTION, threshold)
+    assert found.value == high and low < threshold <= high and high / low < 1 + bench.MODEL_RESOLUTION
+
+
+def fake_model(monkeypatch, threshold):
+    runs = []
+
+    def trips(binary, f_hz, pol, amp):
+        runs.append(amp)
+        return amp >= threshold
+    monkeypatch.setattr(bench, "model_trips", trips)
+    return runs
+
+
+@pytest.mark.parametrize("predicted", [1.4, 1.4 * (1 + 2e-4), 1.4 * (1 - 2e-4)])
+def test_model_threshold_from_a_close_prediction_takes_two_runs(monkeypatch, predicted):
+    runs = fake_model(monkeypatch, 1.4)
+    whole, count, held = bench.model_threshold("m.vvp", 60e6, 1)
+    assert count == len(runs) > 10 and not held
+    runs.clear()
+    value, count, held = bench.model_threshold("m.vvp", 60e6, 1, predicted)
+    if bench.last_bracket(0.03, 40.0, bench.MODEL_RESOLUTION, predicted) == \
+            bench.last_bracket(0.03, 40.0, bench.MODEL_RESOLUTION, 1.4):
+        assert (value, count, held) == (whole, 2, True)
+    else:  # a prediction across a midpoint of the path: the whole bisection after the two runs
+        assert value == whole and not held and count == len(runs) > 12
+
+
+@pytest.mark.parametrize("predicted", [1.2, 1.7, 0.01, 50.0])
+def test_model_threshold_from_a_wrong_prediction_bisects_whole(monkeypatch, predicted):
+    fake_model(monkeypatch, 1.4)
+    whole, _, _ = bench.model_threshold("m.vvp", 60e6, 1)
+    value, count, held = bench.model_threshold("m.vvp", 60e6, 1, predicted)
+    assert value == whole and not held and count > 10
+
+
+def test_model_threshold_outside_the_bracket_fails(monkeypatch):
+    fake_model(monkeypatch, 45.0)
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.model_threshold("m.vvp", 60e6, 1, 45.0)
+
+
+def test_predicted_thresholds_trim_as_the_model_does():
+    fitter = bench.load("model_fit")
+    assert bench.trim_step() == 0.008
+    params = {"vth_pos_v": 1.6, "vth_neg_v": 1.7, "tau_pos_ns": 32.0, "tau_neg_ns": 2000.0, "k_vss": 0.94}
+    keys = [(60e6, 1), (200e6, -1)]
+    plain = bench.predicted_thresholds(fitter, params, 0, keys)
+    trimmed = bench.predicted_thresholds(fitter, params, 5, keys)
+    for key in keys:
+        assert trimmed[key] == pytest.approx(plain[key] * (1 - 5 * 0.008), rel=1e-12)
+        assert plain[key] == pytest.approx(fitter.threshold(fitter.Params(1.6, 1.7, 32.0, 2000.0, 0.94), *key), rel=2e-4)

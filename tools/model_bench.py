@@ -358,17 +358,66 @@ class ModelTrial(NamedTuple):
     delay_ns: None = None
 
 
-def model_threshold(binary, f_hz, pol):
-    """Lowest amplitude at which the SV model trips, by the log bisection of tools/amp_search.py."""
+def last_bracket(lo, hi, resolution, threshold):
+    """The bracket in which tools/amp_search.py's bisection of [lo, hi] ends if trips start at threshold.
+
+    It takes the same midpoints as that bisection, in the same floating-point steps, and keeps the
+    side a response that trips from threshold up would keep.
+    """
+    low, high = lo, hi
+    while high / low >= 1 + resolution:
+        middle = math.sqrt(low * high)
+        if middle >= threshold:
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def model_threshold(binary, f_hz, pol, predicted=None):
+    """Lowest amplitude at which the SV model trips, by the log bisection of tools/amp_search.py.
+
+    With predicted (V, the fit's equations at the same parameters and code), the bisection is
+    entered at the bracket it would end in if the SV model tripped from there up: a run at each
+    end of it, one that must not trip and one that must, gives the bisection's own answer, as any
+    midpoint of its path lies outside that bracket. Should either end disagree, the whole bisection
+    runs. Returns (threshold, runs, whether the prediction held).
+    """
     search_tool = load("amp_search")
+    runs = []
     def run(amp):
+        runs.append(amp)
         return ModelTrial(model_trips(binary, f_hz, pol, amp))
     lo, hi = BRACKET[0] / 10, BRACKET[1] * 10
-    known = {lo: run(lo), hi: run(hi)}
-    found = search_tool.bisect(run, search_tool.trips, lo, hi, MODEL_RESOLUTION, known)
+    held = False
+    if predicted is not None and lo < predicted <= hi:
+        low, high = last_bracket(lo, hi, MODEL_RESOLUTION, predicted)
+        ends = {low: run(low), high: run(high)}
+        held = not ends[low].tripped and ends[high].tripped
+        if held:
+            found = search_tool.bisect(run, search_tool.trips, low, high, MODEL_RESOLUTION, ends)
+    if not held:
+        known = {lo: run(lo), hi: run(hi)}
+        found = search_tool.bisect(run, search_tool.trips, lo, hi, MODEL_RESOLUTION, known)
     if found.relation != "=":
         raise BenchError(f"SV model at {f_hz / 1e6:g} MHz, pol {pol:+d}: threshold outside [{lo:g}, {hi:g}] V")
-    return found.value
+    return found.value, len(runs), held
+
+
+def trim_step(source=MODEL_SOURCES[0]):
+    """The share of each threshold that one code removes, from the SV model's TRIM_STEP."""
+    match = re.search(r"parameter\s+real\s+TRIM_STEP\s*=\s*([0-9.eE+-]+)", Path(source).read_text())
+    if not match:
+        raise BenchError(f"{Path(source).name}: no `parameter real TRIM_STEP = NUMBER`")
+    return float(match.group(1))
+
+
+def predicted_thresholds(fitter, params, code, keys):
+    """The fit's equations at the fitted parameters, trimmed by code as the SV model trims them."""
+    share = 1.0 - trim_step() * code
+    trimmed = fitter.Params(params["vth_pos_v"] * share, params["vth_neg_v"] * share,
+                            params["tau_pos_ns"], params["tau_neg_ns"], params["k_vss"])
+    return {key: fitter.threshold_scaled(trimmed, *key) for key in keys}
 
 
 def error_pct(model, core):
@@ -535,8 +584,14 @@ def bench(args):
     binary = build_model(work, params, code)
     checks = [(f_hz, pol) for f_hz in CHECK_F for pol in POLARITIES]
     keys = [(f_hz, pol) for f_hz in CHECK_F + args.extra for pol in POLARITIES]
+    predicted = predicted_thresholds(fitter, params, code, keys)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        model = dict(zip(keys, pool.map(lambda key: model_threshold(binary, *key), keys)))
+        searched = dict(zip(keys, pool.map(lambda key: model_threshold(binary, *key, predicted[key]), keys)))
+    model = {key: value for key, (value, _, _) in searched.items()}
+    missed = [key for key, (_, _, held) in searched.items() if not held]
+    log(f"SV model: {sum(runs for _, runs, _ in searched.values())} runs for {len(keys)} thresholds; the fit's "
+        f"bracket held at {len(keys) - len(missed)}" + "".join(
+            f"; missed at {f_hz / 1e6:g} MHz pol {pol:+d}, bisected whole" for f_hz, pol in missed))
     for (f_hz, pol), value in sorted(model.items()):
         print(f"model_{f_hz / 1e6:g}mhz_{'pos' if pol > 0 else 'neg'}_v = {value:.4g}")
     print(f"err_pct = {error_pct({key: model[key] for key in checks}, {key: core[key] for key in checks}):.3g}")
