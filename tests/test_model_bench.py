@@ -72,16 +72,23 @@ def test_core_deck_settled_start_uses_the_armed_guess():
     assert ".ic " not in deck
 
 
-def test_run_cores_keys_results_and_raises_every_failure(monkeypatch):
-    def fake(folder, f_hz, deck, timeout):
-        if deck == "bad":
-            raise bench.BenchError(f"failed at {f_hz:g}")
-        return {1: f_hz / 1e8, -1: f_hz / 2e8}
+def test_run_cores_keys_results_and_raises_every_failure(monkeypatch, tmp_path):
+    started = []
+
+    def fake(folder, f_hz, pol, timeout):
+        started.append((f_hz, pol))
+        if (folder / "core.sp").read_text() == "bad":
+            raise bench.BenchError(f"failed at {f_hz:g} pol {pol:+d}")
+        return f_hz / 1e8 if pol > 0 else f_hz / 2e8
     monkeypatch.setattr(bench, "run_core", fake)
-    found = bench.run_cores({"a": ("x", 1e8, "ok"), "b": ("y", 2e8, "ok")}, 2, 10)
+    found = bench.run_cores({"a": (tmp_path / "x", 1e8, "ok"), "b": (tmp_path / "y", 2e8, "ok")}, 1, 10)
     assert found == {"a": {1: 1.0, -1: 0.5}, "b": {1: 2.0, -1: 1.0}}
-    with pytest.raises(bench.BenchError, match="failed at 3e\\+08.*failed at 4e\\+08"):
-        bench.run_cores({"c": ("x", 3e8, "bad"), "d": ("y", 4e8, "bad"), "e": ("z", 5e8, "ok")}, 2, 10)
+    assert started == [(2e8, 1), (2e8, -1), (1e8, 1), (1e8, -1)]  # the highest frequency first
+    assert (tmp_path / "y" / "core_200MHz" / "core.sp").read_text() == "ok"
+    with pytest.raises(bench.BenchError, match="failed at 4e\\+08 pol \\+1.*failed at 4e\\+08 pol -1.*failed at 3e\\+08"):
+        bench.run_cores({"c": (tmp_path / "x", 3e8, "bad"), "d": (tmp_path / "y", 4e8, "bad"),
+                         "e": (tmp_path / "z", 5e8, "ok")}, 2, 10)
+
 
 @pytest.mark.parametrize("threshold", [0.031, 0.3, 1.0, 1.358, 1.6094262768287413, 2.5, 39.9])
 def test_last_bracket_is_where_the_bisection_ends(threshold):

@@ -292,38 +292,49 @@ def core_deck(f_hz, code, levels, header, netlist, pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def run_core(work, f_hz, deck_text, timeout):
-    """trip_v_pos and trip_v_neg of the core at one frequency, from tools/amp_search.py."""
-    folder = work / f"core_{f_hz / 1e6:g}MHz"
+def core_folder(work, f_hz, deck_text):
+    """A fresh folder for the core's bisections at one frequency, holding their deck core.sp."""
+    folder = Path(work) / f"core_{f_hz / 1e6:g}MHz"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    deck = folder / "core.sp"
-    deck.write_text(deck_text)
-    command = [sys.executable, str(TOOLS / "amp_search.py"), str(deck), "--pol", "both",
+    (folder / "core.sp").write_text(deck_text)
+    return folder
+
+
+def run_core(folder, f_hz, pol, timeout):
+    """trip_v of the core at one frequency and polarity, from tools/amp_search.py on folder's core.sp."""
+    sign = "pos" if pol > 0 else "neg"
+    command = [sys.executable, str(TOOLS / "amp_search.py"), str(folder / "core.sp"), f"--pol={pol:d}",
                "--lo", f"{BRACKET[0]:g}", "--hi", f"{BRACKET[1]:g}", "--resolution", f"{RESOLUTION:g}",
                "--row-ns", "1000", "--f", f"{f_hz:g}", "--jobs", "1", "--timeout", f"{timeout:g}",
                "--work", str(folder / "trials")]
-    with open(folder / "bisect.log", "w") as progress:
+    with open(folder / f"bisect_{sign}.log", "w") as progress:
         result = subprocess.run(command, stdout=subprocess.PIPE, stderr=progress, text=True)
-    (folder / "bisect.out").write_text(result.stdout)
+    (folder / f"bisect_{sign}.out").write_text(result.stdout)
     if result.returncode != 0:
-        text = (folder / "bisect.log").read_text(errors="replace")
-        raise BenchError(f"core bisection at {f_hz / 1e6:g} MHz failed: " + tail(text, 3))
+        text = (folder / f"bisect_{sign}.log").read_text(errors="replace")
+        raise BenchError(f"core bisection at {f_hz / 1e6:g} MHz, pol {pol:+d} failed: " + tail(text, 3))
     figures = dict(FIGURE.findall(result.stdout))
     try:
-        return {pol: float(figures[f"trip_v_{'pos' if pol > 0 else 'neg'}"]) for pol in POLARITIES}
+        return float(figures[f"trip_v_{sign}"])
     except KeyError as err:
-        raise BenchError(f"core bisection at {f_hz / 1e6:g} MHz: no {err} in its output")
+        raise BenchError(f"core bisection at {f_hz / 1e6:g} MHz, pol {pol:+d}: no {err} in its output")
 
 
 def run_cores(runs, jobs, timeout):
-    """run_core for each key's (folder, f_hz, deck text), jobs at once: {key: {pol: trip_v}}."""
+    """run_core for each key's (work folder, f_hz, deck text) at both polarities, jobs at once.
+
+    Each polarity is a bisection of its own. The highest frequencies go first: their trials take
+    the finest steps, and a slow bisection started last would run on alone. Returns {key: {pol: trip_v}}.
+    """
+    folders = {key: core_folder(work, f_hz, deck) for key, (work, f_hz, deck) in runs.items()}
+    tasks = sorted(((key, pol) for key in runs for pol in POLARITIES), key=lambda task: -runs[task[0]][1])
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(run_core, folder, f_hz, deck, timeout) for key, (folder, f_hz, deck) in runs.items()}
+        futures = {(key, pol): pool.submit(run_core, folders[key], runs[key][1], pol, timeout) for key, pol in tasks}
     errors = [future.exception() for future in futures.values() if future.exception()]
     if errors:
         raise BenchError("; ".join(str(err) for err in errors))
-    return {key: future.result() for key, future in futures.items()}
+    return {key: {pol: futures[(key, pol)].result() for pol in POLARITIES} for key in runs}
 
 
 # the SV model
