@@ -4,7 +4,9 @@ model age: the search at the corner, then the clock stopped and the cell aged 1 
 
 * amp 0 ages the cell only; a burst at tb makes the straight run the aged start is checked against
 .param amp=0 pol=1
-.param f=60e6 th=1e7 tb=1.7m tstop={tb+500n}
+* run on past tb: 500 ns holds a burst; the bench reads only the levels at tb and sets 10 ns
+.param span=500n
+.param f=60e6 th=1e7 tb=1.7m tstop={tb+span}
 .param tp={atan(2*3.141592653589793*f/th)/(2*3.141592653589793*f)}
 .param source_amp={amp/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
 .csparam tb={tb} tstop={tstop}
@@ -20,7 +22,7 @@ vrst rstn_src 0 pwl(0 0 21u 0 21.001u {vdd})
 vrearm rearm_src 0 0
 
 * fine steps through the burst
-vfine fine 0 pulse(0 1 {tb-5n} 0.25n 0.25n 0.25n 1n 500)
+vfine fine 0 pulse(0 1 {tb-5n} 0.25n 0.25n 0.25n 1n {span*1e9})
 rfine fine 0 1meg
 
 .include $ROOT/bench/harness.inc

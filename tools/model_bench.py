@@ -36,6 +36,7 @@ POLARITIES = (1, -1)
 BRACKET = (0.3, 4.0)
 RESOLUTION = 0.005
 MODEL_RESOLUTION = 1e-3
+AGE_SPAN = "10n"  # the age deck's run past tb
 JOBS = 7
 
 INCLUDE_ROOT = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -228,6 +229,8 @@ def run_age(work, header, netlist, pdk_root, nodes, vdd, timeout, ages=()):
     probes = ["flag_n", "vdd_pin", "vss_pin", "done", "t0", "t1", "t2", "t3"]
     saves = " ".join(f"v({name})" for name in probes + nodes)
     deck = compose(AGE_DECK, header, netlist, pdk_root, extra=f".save {saves}")
+    # amp 0: nothing happens after tb, where the levels are read; the run stops 10 ns on
+    deck = set_params(deck, span=AGE_SPAN)
     if ages:
         deck, count = re.subn(r"^(\.tran \S+ \{tstop\}) \{tb-1u\} (\S+)$", r"\1 0 \2", deck, flags=re.MULTILINE)
         if count != 1:
