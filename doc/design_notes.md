@@ -284,6 +284,75 @@ layout. Against the clean cell (core_60mhz_v 1.393 V, err_pct 6.1):
 MN3 barely matters at tt. MN2 at 0.8 um crosses the row's 1.5 V by under 1 %, so the planted
 fault is MN2 at 0.5 um, the length of the leg switches, which core_catch_60 misses by 11 %.
 
+## Serial time of the model bench
+
+The planted circuit fault (MN2 at 0.5 um) reruns the whole model bench, the longest serial step
+of CI: 574 s in the clean-clone CI run before this change (aging 203 s, core bisections 142 s,
+fit and SV-model bisections 229 s, as the design review's X7 gives them). Four changes, none of
+which moves a figure:
+
+- The SV model's bisections enter at the bracket the fit's equations put them in. At the fitted
+  parameters, trimmed by the kept code as the SV model trims them, the equations give each
+  threshold; the bench takes the bracket in which its log bisection of 0.03 to 40 V would end
+  from there, and runs the SV model at both ends: the low end must not trip, the high end must.
+  Every midpoint of the bisection's path lies outside that bracket, so a model that trips from
+  some amplitude up (the assumption of every bisection here) gives the whole bisection's answer
+  to the last digit. Where an end disagrees, the whole bisection runs and the bench's log names
+  the point. 2 runs a threshold instead of about 15.
+- Each polarity of the core bisections is a job of its own, highest frequencies first. A 300 MHz
+  trial takes about twice the time points of a 10 to 100 MHz one (its step is set by the
+  truncation error, about 0.1 ns through the burst, not by the 0.25 ns maximum), so a job holding
+  both polarities of 300 MHz (24 trials) was the longest path of the core phase. The trials and
+  their amplitudes are the ones the bench ran before.
+- The age stops 10 ns after the burst time instead of 500 ns: with no burst (amp 0) those 500 ns
+  of 0.25 ns breakpoints held 8,616 of the run's 56,435 time points (counted on a copy of the
+  deck that keeps the whole run) and nothing the bench reads. The deck keeps 500 ns for the
+  straight run with a burst (its span parameter).
+- MODEL_BENCH_JOBS sets the jobs on a shared machine, and the bench's progress lines carry the
+  seconds since it started.
+
+Runs, each `signoff sim signoff/tripwire.toml model --corner tt` with MODEL_BENCH_JOBS=3 on a
+machine shared with two other workers (load 4 to 9 on 8 cores), extracted core (tw_reset and
+tw_schmitt schematic), code 0; the fault runs on a copy with the planted patch applied and the
+layout rebuilt. Phase times from the bench's log (s):
+
+| run | age | core bisections | fit | SV model | whole bench |
+|---|---|---|---|---|---|
+| clean, before | 132 | 425 | 4 | 7 | 568 |
+| clean, after | 123 | 409 | 3 | 1 | 537 |
+| fault, before | 178 | 455 | 3 | 4 | 640 |
+| fault, after | 116 | 454 | 4 | 1 | 575 |
+
+The fault's before-run aged alongside the two copies of the age deck named in this note, so its
+age time is not a fair comparison; the clean pair is. Every printed figure of the after-runs equals the
+before-run's to the last digit, and so do the core thresholds, the fit's parameters and the SV
+model's thresholds in the bench's record at full precision. Clean: model_agree 8.31 %,
+core_catch_60 1.358 V, vth_pos_v 1.59, vth_neg_v 1.7101, tau_pos_ns 32.077, tau_neg_ns 2000 (at
+its bound), k_vss 0.93831. Fault: 5.15 % and 1.617 V (the row missed, as it must), vth_pos_v
+1.9765, vth_neg_v 1.8702, tau_pos_ns 238.18, tau_neg_ns 61, k_vss 1.1224. In both after-runs the
+SV model's bisections took 12 runs for 6 thresholds, and the fit's bracket held at every one.
+The age's levels at the burst time were compared node by node between the clean before-run and
+a copy of its age deck stopped 5 ns after tb: no difference. No run failed.
+
+At three jobs the core phase stays bound by its total of trials (1,058 to 1,286 s of ngspice
+time). At CI's seven jobs the longest path is what shortens: laying the measured trial times of
+each run on seven workers gives 305 to 342 s for one job a frequency and 165 to 205 s for one a
+polarity (a schedule computed from these runs, not a run at seven jobs). The fit took 3 to 4 s
+and the SV model's bisections 1 to 7 s in every run here; the 229 s of the CI record was not
+repeated.
+
+Weighed and left:
+- The idle stretch of the age, at its 500 ns maximum step from the clock's stop at 810 us to
+  the burst time, holds 1,796 of the 56,435 points; the search (21 to 645 us) holds 42,196, set
+  by the harness's edges under the truncation error. A longer idle step would save little.
+- A 0.5 ns maximum step in the core trials, on copies of the clean before-run's decks: 300 and
+  200 MHz and 100 MHz negative gave the same thresholds, 100 MHz positive moved one bisection
+  step (1.7714 to 1.7669 V), so the half-step standard does not clear it; the 300 MHz trials kept
+  97 % of their points, so the core phase's longest path would not shorten. 60 to 10 MHz were
+  not run.
+- Starting the fit while the check frequencies still bisect: the fit and the SV model together
+  now take about 5 s.
+
 ## A co-simulator that did not load
 
 In the first fault trials the copy of the project had no build/logic/tw_search.vvp. ngspice
