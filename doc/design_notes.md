@@ -332,7 +332,9 @@ its bound), k_vss 0.93831. Fault: 5.15 % and 1.617 V (the row missed, as it must
 1.9765, vth_neg_v 1.8702, tau_pos_ns 238.18, tau_neg_ns 61, k_vss 1.1224. In both after-runs the
 SV model's bisections took 12 runs for 6 thresholds, and the fit's bracket held at every one.
 The age's levels at the burst time were compared node by node between the clean before-run and
-a copy of its age deck stopped 5 ns after tb: no difference. No run failed.
+a copy of its age deck stopped 5 ns after tb: no difference. No run failed. The age sweep's mode
+(MODEL_BENCH_AGES_US of 10 and 1000 us, same command) also ran after the change, as a check of
+its path only: 1.372 / 1.348 V at 10 us and 1.362 / 1.345 V at 1 ms after done (+ / -).
 
 At three jobs the core phase stays bound by its total of trials (1,058 to 1,286 s of ngspice
 time). At CI's seven jobs the longest path is what shortens: laying the measured trial times of
