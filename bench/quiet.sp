@@ -79,9 +79,25 @@ meas tran armed_1 find v(armed) at=$&tb1
 meas tran armed_2 find v(armed) at=$&tb2
 let armed_fresh = (armed_1 gt half) * (armed_2 gt half)
 echo "armed_fresh = $&armed_fresh"
-compose win_start values $&release_1 $&release_2 $&tr0 $&release_3 $&release_3
-compose win_stop values $&r2 $&tr0 $&r3 $&tb3 $&tstop
-compose win_event values $&tb1 $&tb2 $&tr0 $&tb3 $&tb3
+* window edges as vectors: a measured release through $& keeps six digits, 10 ns at 1.2 ms
+let win_start = vector(5)
+let win_stop = vector(5)
+let win_event = vector(5)
+let win_start[0] = release_1
+let win_start[1] = release_2
+let win_start[2] = tr0
+let win_start[3] = release_3
+let win_start[4] = release_3
+let win_stop[0] = r2
+let win_stop[1] = tr0
+let win_stop[2] = r3
+let win_stop[3] = tb3
+let win_stop[4] = tstop
+let win_event[0] = tb1
+let win_event[1] = tb2
+let win_event[2] = tr0
+let win_event[3] = tb3
+let win_event[4] = tb3
 .endc
 .include $ROOT/bench/flag.inc
 .control

@@ -54,7 +54,7 @@ let tripped_at = rr - 1e-6
 meas tran tripped_frac find fraction at=$&tripped_at
 let tripped = tripped_frac lt 0.5
 meas tran release when v(det_rst)=$&half fall=1 from=$&rr to=$&tstop
-compose win_start values $&release
+let win_start = release
 let win_stop = tstop
 let win_event = tstop
 .endc

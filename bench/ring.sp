@@ -9,7 +9,7 @@ ring: aged cell, one damped burst on vdd and vss
 .param f=60e6 th=1e7 tb=1.7m tstop={tb+400n}
 .param tp={atan(2*3.141592653589793*f/th)/(2*3.141592653589793*f)}
 .param source_amp={amp/(exp(-th*tp)*sin(2*3.141592653589793*f*tp))}
-.csparam tb={tb} tp={tp} pol={pol} tstop={tstop}
+.csparam tb={tb} tp={tp} pol={pol} tstop={tstop} f_burst={f}
 
 * watched supplies: power-up over 10 us, then vss gets a quarter of the burst 10 ns later
 * The ramp starts at 50 mV because ngspice finds no operating point with every node at 0 V at ss, -40 C.
@@ -43,7 +43,7 @@ let det_level = v(det_rst) - v(vss_pin)
 meas tran t_release when det_level=$&half fall=LAST
 let age_us = (tb - t_done) * 1e6
 echo "age_us = $&age_us"
-compose win_start values $&t_release
+let win_start = t_release
 let win_stop = tstop
 let win_event = tb
 .endc
@@ -65,8 +65,15 @@ end
 echo "code = $&code"
 meas tran vdd_before find v(vdd_pin) at=$&tb
 let rise = pol * (v(vdd_pin) - vdd_before)
-let first_half = tb + 1 / (2 * 60e6)
-meas tran peak_v max rise from=$&tb to=$&first_half
+* the first half-period, its end kept in a vector: tb + 8.33 ns, not six digits of it
+let peak_wave = rise
+let peak_from = tb
+let peak_to = tb + 1 / (2 * f_burst)
+.endc
+.include $ROOT/bench/peak.inc
+.control
+let peak_v = peak_max
+echo "peak_v = $&peak_v"
 let node_a = v(xdut.a) - v(vss_pin)
 let node_d = v(xdut.d) - v(vss_pin)
 meas tran a_v find node_a at=$&tb
