@@ -532,6 +532,127 @@ the supply (design review X5). The ring bench's release time is now measured aga
 well, since a bounce on VSS alone lifted the ground-referenced reading of a low det_rst through
 half the supply and the bench took it for a release during the burst.
 
+## Where the whole-circuit benches spend their time points
+
+One run of each whole-circuit bench at tt was counted from its raw file: the deck that `signoff
+sim` wrote into its run folder, rerun in ngspice with the clock saved and the vectors written after
+the transient (extracted core, code 0). A clock edge's points are those within 200 ns after it,
+and an edge switches when det_rst, a code line, done, armed or armed_valid changes level there.
+Bursts are the windows of fine steps. Before, at reltol 1e-4 (runs `signoff sim
+signoff/tripwire.toml BENCH --corner tt --samples 0`, ring with `--at amp=1.5 --at pol=1`):
+
+| bench | accepted points (rejected) | switching edges | other clock edges | bursts | idle |
+|---|---|---|---|---|---|
+| ring, 1.5 V, + | 58,205 (20,687) | 42,207 in 55 edges | 1,644 in 105 edges | 10,550 in 400 ns | 3,804 |
+| quiet | 94,044 (27,234) | 53,193 in 67 edges | 2,926 in 183 edges | 32,271 in 1.4 us | 5,654 |
+| rearm | 106,995 (22,554) | 45,042 in 59 edges | 15,357 in 1,149 edges | 12,607 in 500 ns | 33,989 |
+| overdrive | 135,681 (27,101) | 47,868 in 65 edges | 28,869 in 2,193 edges | 28,172 in 1 us | 30,772 |
+
+A clock edge that switches no output costs 13 to 16 points: the corners of the 1 ns edge are
+breakpoints, and the step climbs back from a tenth of the edge to the 500 ns cap. An edge at which
+the logic switches an output costs 760 to 790 points at a median step of 3.6 ps. The kit buffer's
+supply current (det_rst's buf_16, the code lines' and flags' buf_2) rings the pin rails through
+the bond wires (1 nH and 1 ohm on each rail) against the circuit's own capacitance between the
+pins, at about 5.2 GHz with 0.1 to 0.2 V on VDD - VSS, down by a factor of about 25 each
+nanosecond, and gear at reltol 1e-4 follows it for 2 to 4 ns (ring at tt, edges at 20, 40 and
+50 us). In the search about a third of the edges switch an output, so the search holds 42,868 of
+ring's points. Neither the clock's edge rate nor its bridge sets this cost, and the ringing is
+that of the physical rails, so it stays.
+
+The other large shares are fixed by what the benches judge: the 0.25 ns breakpoints through
+every burst, and in rearm the 10 ms that the cell is held tripped (20,622 points at the 500 ns
+maximum step). After rearm's release at 12.21 ms the clock runs on to its 524-cycle cap, since
+the reset's length is not known when the run starts: 9,745 points in clock edges after the
+logic's verdict and 7,674 idle, 16 % of the run. overdrive has two such rearms, with 13,454 and
+13,771 points in clock edges that switch nothing, most of them after the verdict. A clock stopped
+at the verdict would leave the logic as it is (after the verdict it waits for a rearm, and its
+synchronisers refill before the next one), but it was not built.
+
+## Tolerance of the whole-circuit benches
+
+ring, quiet, rearm and overdrive set reltol 1e-3 in their own decks, in place of the 1e-4 of the
+[spice] options, which the other benches keep. It halves the points at every switching edge.
+Counted as above at tt after the change:
+
+| bench | accepted points (rejected) | switching edges | other clock edges | bursts | idle |
+|---|---|---|---|---|---|
+| ring, 1.5 V, + | 31,943 (9,462) | 19,008 | 1,634 | 7,713 | 3,588 |
+| quiet | 57,727 (12,137) | 24,011 | 2,881 | 25,805 | 5,030 |
+| rearm | 78,235 (10,329) | 20,271 | 15,348 | 9,482 | 33,134 |
+| overdrive | 99,390 (11,799) | 21,538 | 28,857 | 19,970 | 29,025 |
+
+A switching edge now costs 330 to 360 points at a median step of 7.5 ps, and the bursts keep
+their breakpoints every 0.25 ns with fewer steps between them.
+
+CPU seconds of one `signoff sim` call (`--samples 0 -j 1`, ring with `--at amp=1.5 --at
+pol=1,-1`, two runs a call; three runs at a time on a shared machine):
+
+| bench | tt before | tt after | fs_cold before | fs_cold after |
+|---|---|---|---|---|
+| ring, both polarities | 304 | 140 | 318 | 160 |
+| quiet | 233 | 109 | 227 | 129 |
+| rearm | 240 | 139 | 246 | 165 |
+| overdrive | 303 | 185 | 318 | 196 |
+
+At tt ring's positive run took 166 s before (the tt before figure adds the negative run, made
+separately), and quiet's largest share is now the three bursts. overdrive gains least: after the
+change 29 % of its points are idle steps at the 500 ns cap and 29 % are clock edges that switch
+nothing, most of them in the rearms after the verdict.
+
+Each row's figure before and after, and after at half steps (breakpoints every 0.125 ns through
+the bursts and a 250 ns maximum step, on copies of the decks), from `signoff sim
+signoff/tripwire.toml BENCH --corner C --samples 0` on the committed decks and on the copies
+(extracted core; the runs after the change carry the window edges of the next section too):
+
+| figure | tt before | tt after | tt half | fs_cold before | fs_cold after | fs_cold half |
+|---|---|---|---|---|---|---|
+| ring delay_ns, 1.5 V, + / - | 0 / 6.864 | 0 / 6.864 | 0 / 6.864 | 15.579 / 24.051 | 15.578 / 24.104 | 15.578 / 24.110 |
+| ring event_ok + / -, trips + / - | 1 / 1, 1 / 1 | 1 / 1, 1 / 1 | 1 / 1, 1 / 1 | 1 / 1, 2 / 2 | 1 / 1, 2 / 2 | 1 / 1, 2 / 2 |
+| quiet ring, ramp, idle trips | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| quiet settle_cycles | 62.4 | 62.4 | 62.4 | 62.4 | 62.4 | 62.4 |
+| quiet idd_na | 0.8811 | 0.8791 | 0.8797 | 0.3765 | 0.3810 | 0.3753 |
+| quiet control_caught, event_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| rearm high_ns, drops, powerup_frac | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 |
+| overdrive retrips, stranded, armed, done_held | 0, 0, 1, 1 | 0, 0, 1, 1 | 0, 0, 1, 1 | 0, 0, 1, 1 | 0, 0, 1, 1 | 0, 0, 1, 1 |
+
+Of the figures that no row judges, the reset lengths did not move (rearm 1.32 ms, overdrive 1.36 /
+1.37 ms at tt and 1.32 / 1.33 ms at fs_cold), nor A and D before ring's burst beyond 0.8 mV.
+The flag's first high reading in a rearm's reset moved most: overdrive 48.4 / 56.0 us at tt
+before, 48.7 / 56.2 us after and 49.4 / 56.6 us at half steps; at fs_cold 8.97 / 10.14 us before,
+8.58 / 10.11 us after and 8.97 / 10.13 us at half steps. rearm's moved from 0.632 to 0.626 us at
+tt and from 0.411 to 0.406 us at fs_cold. The largest change in a row's figure is fs_cold's
+negative delay, 53 ps later, against 5.9 ns of margin, and standby at fs_cold moves by 1.2 %
+(no standby row is at that corner). The other corners:
+
+| figure | ss_cold before | ss_cold after | ff_hot before | ff_hot after | sf_hot before | sf_hot after |
+|---|---|---|---|---|---|---|
+| ring delay_ns, 1.5 V, + / - | 0 / 7.385 | 0 / 7.384 | 0 / 6.394 | 0 / 6.393 | 0 / 6.118 | 0 / 6.113 |
+| ring event_ok + / - | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| quiet ring, ramp, idle trips | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| quiet settle_cycles | 62.4 | 62.4 | 23.4 | 23.4 | 62.4 | 62.4 |
+| quiet idd_na | 0.1021 | 0.1039 | 7009 | 7009 | 891.3 | 891.3 |
+| quiet control_caught, event_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| rearm high_ns, drops, powerup_frac | 0, 0, 1 | 0, 0, 1 | 0, 0, 0.999999 | 0, 0, 0.999999 | 0, 0, 0.999999 | 0, 0, 0.999999 |
+| overdrive retrips, stranded, armed, done_held | 0, 2, 0, 1 | 0, 2, 0, 1 | 0, 0, 1, 1 | 0, 0, 1, 1 | 0, 0, 1, 1 | 0, 0, 1, 1 |
+
+The misses at these corners are the ones on record before the change (overdrive at ss_cold, and
+standby at ff_hot and sf_hot, whose row is set at tt) and read the same figures. CPU seconds of
+the four benches' calls together, before and after: ss_cold 1,127 and 676, ff_hot 698 and 491,
+sf_hot 1,069 and 656, tt 1,080 and 573, fs_cold 1,109 and 650, 5,083 against 3,046 over the five
+corners (40 % less). The mismatch samples of quiet and ring's 1.0 V points at tt were not rerun
+at each setting.
+
+## Window edges handed to meas
+
+ring measured peak_v up to `tb + 1 / (2 * 60e6)` through `$&`, which prints six significant
+digits, so the window ended at 0.00170001 s, tb + 10 ns, instead of tb + 8.33 ns (design review,
+X6). The flag windows of ring, quiet and rearm started at measured releases handed over the same
+way, to 1 ns before 1 ms and 10 ns after it. bench/peak.inc now takes the largest value between
+two times kept in vectors, as meas max does at the time points, and the windows are set from
+the vectors themselves. A known-answer case places 0.5 V inside ring's window and 1 V 1.2 ns past
+its end: the include reads 0.5 V and the old measure 1 V. At tt the positive burst's peak falls
+4.1 ns after tb, so peak_v read the same (1.5023 V, recounted from the raw file of the run above).
+
 ## First cut (superseded)
 
 The notes below belong to the first cut, whose cell left the published widths and caught
