@@ -639,8 +639,9 @@ The misses at these corners are the ones on record before the change (overdrive 
 standby at ff_hot and sf_hot, whose row is set at tt) and read the same figures. CPU seconds of
 the four benches' calls together, before and after: ss_cold 1,127 and 676, ff_hot 698 and 491,
 sf_hot 1,069 and 656, tt 1,080 and 573, fs_cold 1,109 and 650, 5,083 against 3,046 over the five
-corners (40 % less). The mismatch samples of quiet and ring's 1.0 V points at tt were not rerun
-at each setting.
+corners (40 % less). ring's 1.0 V points at tt (catch_typ) read the same miss before and after,
+the flag high at the end and the lower bound 395.9 ns in both polarities (330 and 159 s for the
+two runs). The mismatch samples of quiet were not rerun at either setting.
 
 ## Window edges handed to meas
 
