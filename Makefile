@@ -72,6 +72,14 @@ overdrive: logic layout
 	-signoff sim $(CONFIG) overdrive --at amp=2,2.5 --out build/signoff/overdrive_sweep
 	cat build/signoff/overdrive_sweep/spec/table.md
 
+# the 1.5 V catch at fs_cold in ten fixed-seed mismatch samples, both polarities; twenty ring
+# runs, not in CI. A sample that misses is listed in the table and in the design notes.
+.PHONY: mismatch-catch
+mismatch-catch: logic layout
+	rm -rf build/signoff/mismatch_catch
+	-signoff sim signoff/catch_mc.toml ring --corner fs_cold --at amp=1.5 --samples 10 --out build/signoff/mismatch_catch
+	cat build/signoff/mismatch_catch/spec/table.md
+
 # datasheet record: the model bench at typical with more frequencies for the curve
 DATASHEET_MHZ = 15 30 50 80 150 250
 .PHONY: datasheet-record plots

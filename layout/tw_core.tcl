@@ -1,7 +1,7 @@
 # sizes in um as in spice/tw_core.spice: type w l
 array set dev {
-    mn1 {n 2 0.15}     mn2 {n 1 8}       mn3 {n 1 8}       mn4 {n 2 0.6}
-    mp1 {p 18 2}       mp2 {p 9 0.2}     mp3 {p 9 12}      mp4 {p 18 0.2}
+    mn1 {n 2 0.15}     mn2 {n 1 8}       mn3 {n 1 4}       mn4 {n 2 0.4}
+    mp1 {p 18 2}       mp2 {p 9 0.2}     mp3 {p 9 16}      mp4 {p 18 0.2}
     un1 {n 0.42 0.15}  un4 {n 0.42 1}    up1 {p 0.42 0.22} up4 {p 0.42 0.2}
     invn {n 0.42 0.15} invp {p 0.84 0.15}
 }
@@ -49,13 +49,14 @@ proc sel {layer} {
 }
 
 # one cell for each device size, drawn by the kit's generator
-proc devcell {t w l} {
+proc devcell {t w l {contact 1}} {
     global geo
     set name tw_core_${t}_[string map {. p} [format %g $w]]_[string map {. p} [format %g $l]]
+    if {!$contact} { append name _nc }
     if {[info exists geo($name)]} { return $name }
     load $name
     box values 0 0 0 0
-    set p [dict create w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]
+    set p [dict create w $w l $l nf 1 m 1 guard 0 topc $contact botc 0]
     if {$t eq "n"} {
         sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] $p]
         set d [sel ndiff]; set c [sel ndc]
@@ -63,11 +64,12 @@ proc devcell {t w l} {
         sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] $p]
         set d [sel pdiff]; set c [sel pdc]
     }
-    set g [sel pc]
+    set g [expr {$contact ? [sel pc] : [sel poly]}]
+    set po [sel poly]
     lassign $d dx1 dy1 dx2 dy2
-    # stripe centres, pad centre and top
+    # stripe centres, pad centre and top, the gate poly's left and right
     set geo($name) [list $dx1 $dx2 $dy1 $dy2 [expr {[lindex $c 0] + 17}] [expr {[lindex $c 2] - 17}] \
-        [expr {([lindex $g 1] + [lindex $g 3]) / 2}] [expr {[lindex $g 3] + 15}]]
+        [expr {([lindex $g 1] + [lindex $g 3]) / 2}] [expr {[lindex $g 3] + 15}] [lindex $po 0] [lindex $po 2]]
     load tw_core
     return $name
 }
@@ -92,6 +94,38 @@ proc dummy {key rail} {
     return [list [devcell $t $w $l] $rail $rail $rail]
 }
 
+# one side's leg units as a run on one diffusion: units of legs 3, 3, 3, 3, 2, 2, 1 side by
+# side, each sharing a stripe with the next (alternately its node side and its leg side), so a
+# side of seven separate units becomes one short run with half the node stripes. A poly bar
+# just above the diffusion joins the run's gates; only the unit nearest the row's centre has a
+# gate contact, so the run has one gate pin and no pads side by side.
+# Each slot carries: cell, left net, gate net, right net, joined to the slot before, gate pin.
+proc run {key side} {
+    global dev term
+    lassign $dev($key) t w l
+    set out {}
+    set i 0
+    foreach k {3 3 3 3 2 2 1} {
+        set c [devcell $t $w $l [expr {$i == 0}]]
+        lassign [string map [list @ $k] $term($key)] d g s
+        # x is the unit's terminal on a node or rail, n its leg's own net
+        if {[string match *_$k $d]} { set n $d; set x $s } else { set n $s; set x $d }
+        if {$i % 2} { set lr [list $n $x] } else { set lr [list $x $n] }
+        lappend out [list $c {*}[linsert $lr 1 $g] [expr {$i > 0}] [expr {$i == 0}]]
+        incr i
+    }
+    if {$side > 0} { return $out }
+    # the left side mirrored: reversed, each unit's stripes swapped, joined to the one before
+    set left {}
+    set i 0
+    foreach s [lreverse $out] {
+        lassign $s c ln gn rn j pin
+        lappend left [list $c $rn $gn $ln [expr {$i > 0}] $pin]
+        incr i
+    }
+    return $left
+}
+
 # matched rows: outer device in halves, inner device and leg units mirrored about
 # the centre; tokens o outer half, h inner half, i inner whole, d dummy, 0-3 leg units
 proc mrow {o i un rail centre half} {
@@ -108,6 +142,7 @@ proc mrow {o i un rail centre half} {
                 h { lappend row {*}[slot $i 0 [expr {$wi / 2.0}] $li $f] }
                 i { lappend row {*}[slot $i 0 $wi $li] }
                 d { lappend row [dummy $un $rail] }
+                r { lappend row {*}[run $un [expr {$side < 0 ? -1 : 1}]] }
                 default { lappend row {*}[slot $un $s $wu $lu $f] }
             }
         }
@@ -124,7 +159,7 @@ proc matched {o i un rail {fold 0}} {
         if {$halves} { set c {}; set hb {h 3 2 o 3 d} } else { set c {i}; set hb {3 2 o 3 d} }
         return [list [mrow $o $i $un $rail {0} {3 2 1 3 d}] [mrow $o $i $un $rail $c $hb]]
     }
-    if {$halves} { set c {0}; set h {h o 3 2 3 1 3 2 3 d} } else { set c {0 i d}; set h {o 3 2 3 1 3 2 3 d} }
+    if {$halves} { set c {0}; set h {h o r d} } else { set c {0 i d}; set h {o r d} }
     return [list [mrow $o $i $un $rail $c $h]]
 }
 
@@ -143,9 +178,9 @@ proc switches {inv sws} {
 load tw_core
 # switch rows outside, so the cell's nodes span only the core rows
 set rows [concat [list [list VSS [switches invn {sn1 sn4 sp4}]]] \
-    [matched mn4 mn3 un4 VSS 1] [matched mn1 mn2 un1 VSS]]
+    [matched mn4 mn3 un4 VSS] [matched mn1 mn2 un1 VSS]]
 set prow [llength $rows]
-set rows [concat $rows [matched mp1 mp2 up1 VDD] [matched mp4 mp3 up4 VDD 1] \
+set rows [concat $rows [matched mp1 mp2 up1 VDD] [matched mp4 mp3 up4 VDD] \
     [list [list VDD [switches invp sp1]]]]
 
 # x placement, rows centred on one axis, diffusion tops in line; pins are
@@ -155,8 +190,12 @@ for {set r 0} {$r < $nr} {incr r} {
     lassign [lindex $rows $r] rail slots
     set width [expr {-$gap}]
     foreach s $slots {
-        lassign $geo([lindex $s 0]) dx1 dx2
-        incr width [expr {$dx2 - $dx1 + $gap}]
+        lassign $geo([lindex $s 0]) dx1 dx2 dy1 dy2 sl sr
+        if {[lindex $s 4] eq "1"} {
+            incr width [expr {$sr - $sl}]
+        } else {
+            incr width [expr {$dx2 - $dx1 + $gap}]
+        }
     }
     set x [expr {-($width / 2)}]
     set place($r) {}
@@ -165,17 +204,26 @@ for {set r 0} {$r < $nr} {incr r} {
     set tie($r) {}
     set hmax($r) 0
     set pmax($r) 0
+    set bars($r) {}
     foreach s $slots {
-        lassign $s c ln gn rn
-        lassign $geo($c) dx1 dx2 dy1 dy2 sl sr gy gtop
-        set xo [expr {$x - $dx1}]
+        lassign $s c ln gn rn joined pin
+        lassign $geo($c) dx1 dx2 dy1 dy2 sl sr gy gtop gx1 gx2
+        if {$joined eq "1"} {
+            # abut the slot before on the shared stripe; extend its run's poly bar
+            set x [expr {$x - $gap - ($dx2 - $dx1) + ($sr - $sl)}]
+            set xo [expr {$x - $dx1}]
+            lset bars($r) end 1 [expr {$xo + $gx2}]
+        } else {
+            set xo [expr {$x - $dx1}]
+            if {$joined eq "0"} { lappend bars($r) [list [expr {$xo + $gx1}] [expr {$xo + $gx2}]] }
+        }
         lappend place($r) [list $c $xo]
         set h [expr {$dy2 - $dy1}]
         lappend sd($r) [list $ln [expr {$xo + $sl}] $h] [list $rn [expr {$xo + $sr}] $h]
         # a dummy's gate is tied to its own stripes, not to a track
         if {$gn eq $rail} {
             lappend tie($r) [list [expr {$xo + $sl}] [expr {$xo + $sr}] [expr {$gy - $dy2}]]
-        } else {
+        } elseif {$pin ne "0"} {
             lappend gt($r) [list $gn $xo [expr {$gy - $dy2}]]
         }
         if {$h > $hmax($r)} { set hmax($r) $h }
@@ -321,6 +369,12 @@ for {set r 0} {$r < $nr} {incr r} {
         lassign $geo($c) dx1 dx2 dy1 dy2
         box values 0 0 0 0
         getcell $c child 0 0 parent $xo [expr {$ytop($r) - $dy2}]
+    }
+    # poly bars joining the gates of each run of joined units, 0.075 um above the diffusion
+    # (poly to diffusion spacing) and 0.15 um wide, inside the gates' end caps
+    foreach b $bars($r) {
+        lassign $b x1 x2
+        if {$x2 > $x1} { rect poly $x1 [expr {$ytop($r) + 15}] $x2 [expr {$ytop($r) + 45}] }
     }
     # tap and rail
     set x1 [expr {min($xmin($r), $col($rail)) - 80}]

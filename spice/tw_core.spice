@@ -9,20 +9,22 @@ xmn1a VDD D B VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xmn1b VDD D B VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2a B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 um: weak hold on b, large gate keeps a with vss
 xmn2b B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmn3a VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 um follower: a falls behind vdd on a step
-xmn3b VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmn4a A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 um: pulls a down harder once b lifts; against it mp5 cannot clear a b pumped above vdd at ss_cold
-xmn4b A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3a VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 um follower: a falls behind vdd on a step; half the gate of 8 um on c and a narrower row
+xmn3b VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn4a A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 um: pulls a down harder once b lifts (the fs_cold margin); against it mp5 cannot clear a b pumped above vdd at ss_cold
+xmn4b A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * p stacks: three times the published widths
 * Wider p devices carry d and c with vdd, which the cold corners need to catch 1.5 V.
-* The outer halves are single 9 um fingers, in the widest model bin, as drawn.
+* The outer halves are single 9 um fingers, in the widest model bin, as drawn. A third wider
+* again, the d side lost the armed state at sf_hot and the c side moved the search's first
+* failing code at ff_hot to 3, where the kept code 1 did not hold.
 xmp1a D C VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ long: mn5 pulls d under it in reset, low leakage at ff_hot; its wide drain still carries d with vdd
 xmp1b D C VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmp2a VSS B D VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ short: keeps the settled d low against mp1
 xmp2b VSS B D VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xmp3a C D VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=12 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 12 um: its large gate couples d to vdd, little leakage
-xmp3b C D VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=12 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmp3a C D VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 16 um: its large gate couples d to vdd (the fs_cold margin), little leakage
+xmp3b C D VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=16 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xmp4a VSS A C VDD sky130_fd_pr__pfet_01v8 w=9 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 0.2 um: lowest |vtp| that still holds at ff_hot
 xmp4b VSS A C VDD sky130_fd_pr__pfet_01v8 w=9 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
