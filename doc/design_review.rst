@@ -257,8 +257,12 @@ says so.
    * - X4
      - The 1.5 V catch at fs_cold misses in mismatch.
      - high
-     - Not built yet: the margin budget belongs to the next work on the catch.
-     - Not built yet.
+     - The margin budget (fs_cold threshold at most 1.455 V, extracted, code 0, 1 ms after a
+       reset): the leg units drawn as runs on one diffusion (cell-node wiring 152 to 129 fF),
+       MN4 at 0.4 um, MN3 at 4 um and MP3 at 16 um; 1.446 / 1.443 V on the code map's core deck
+       (the catch attempt record, attempts 9 to 11).
+     - catch_margin (ring at fs_cold, 1.455 V, both polarities, in CI); `make mismatch-catch`
+       (ten fixed-seed samples at 1.5 V, recorded in the design notes with each miss).
    * - X5
      - Ground-referenced logic bridges hand the cell a false reset under a VSS bounce.
      - high
@@ -268,14 +272,19 @@ says so.
    * - X6
      - Times passed through ``$&`` keep six significant digits.
      - low
-     - The new benches take window edges from vectors (recovery and event measures); the ring
-       bench's peak window is not changed yet.
-     - Not built yet for the ring bench's peak window.
+     - Window edges near a burst are kept in vectors: ring's peak window through an include
+       that takes the largest value between two vector times, and the flag windows of ring,
+       quiet and rearm set from vectors.
+     - pytest (tests/test_peak.py: a known-answer case that the rounded window reads wrong).
    * - X7
      - CI takes over 30 minutes on a clean clone.
      - medium
-     - Not built yet: the run-time work follows the recovery rows.
-     - The CI log's wall times.
+     - The whole-circuit benches run at reltol 1e-3 (their points sit at the output edges of the
+       logic, where the pin rails ring through the bond wires), qualified against 1e-4 at every
+       corner and at half steps at tt and fs_cold; the model bench's core bisections run one
+       polarity a job, the SV model's bisections enter at the fit's bracket, and its aging run
+       stops 10 ns after the burst time.
+     - The CI log's wall times (README).
    * - X8
      - catch_typ prints no figure for a miss.
      - medium
@@ -317,6 +326,6 @@ says so.
    * - Y5
      - With the new rows CI would take about 43 minutes.
      - medium
-     - The overdrive rows run both polarities in one run per corner; the 2 V and 2.5 V cases are
-       a make target. The cost per run is not cut yet.
-     - The CI log's wall times.
+     - The overdrive rows run both polarities in one run per corner; the 2 V and 2.5 V cases and
+       the ten fs_cold samples are make targets; the cost per run is cut as in X7.
+     - The CI log's wall times (README).

@@ -1,6 +1,6 @@
 # sizes in um as in spice/tw_core.spice: type w l
 array set dev {
-    mn1 {n 2 0.15}     mn2 {n 1 8}       mn3 {n 1 4}       mn4 {n 2 0.4}
+    mn1 {n 2 0.15}     mn2 {n 1 8}       mn3 {n 1 8}       mn4 {n 2 0.6}
     mp1 {p 18 2}       mp2 {p 9 0.2}     mp3 {p 9 16}      mp4 {p 18 0.2}
     un1 {n 0.42 0.15}  un4 {n 0.42 1}    up1 {p 0.42 0.22} up4 {p 0.42 0.2}
     invn {n 0.42 0.15} invp {p 0.84 0.15}

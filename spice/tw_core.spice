@@ -9,10 +9,10 @@ xmn1a VDD D B VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xmn1b VDD D B VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2a B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 um: weak hold on b, large gate keeps a with vss
 xmn2b B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmn3a VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 um follower: a falls behind vdd on a step; half the gate of 8 um on c and a narrower row
-xmn3b VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmn4a A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.4 um: pulls a down harder once b lifts (the fs_cold margin); against it mp5 cannot clear a b pumped above vdd at ss_cold
-xmn4b A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3a VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 um follower: a falls behind vdd on a step; at 4 um the held trip at ss_cold was not rearmed
+xmn3b VDD C A VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmn4a A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.6 um: pulls a down harder once b lifts; shorter, mp5 no longer clears a trip held at ss_cold
+xmn4b A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * p stacks: three times the published widths
 * Wider p devices carry d and c with vdd, which the cold corners need to catch 1.5 V.

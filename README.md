@@ -158,6 +158,7 @@ is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 | `make logic-bench` | the search logic's self-checking bench around the model, in Icarus |
 | `make flow` | the search logic through the stock OpenROAD flow (sky130hd, slow and fast corners), printing violations and slack |
 | `make overdrive` | the overdrive bench at 2 V and 2.5 V, both polarities in each run, at every corner (tens of minutes, not in CI) |
+| `make mismatch-catch` | the 1.5 V catch at fs_cold in ten fixed-seed mismatch samples, both polarities (twenty ring runs, not in CI; signoff/catch_mc.toml) |
 | `make age-sweep` | the core's 60 MHz threshold at arming ages of 100 ns, 10 us and 1 ms after the search, at tt (not in CI) |
 | `make settled-catch` | the core's 60 MHz threshold from the settled armed state against the 1 ms aged one, at ss_cold, fs_cold and tt (not in CI) |
 | `make datasheet-record` | the model bench at tt with more frequencies, recorded in doc/data/model_tt.json (not in CI) |

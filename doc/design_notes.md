@@ -89,6 +89,30 @@ the same wiring the core alone then catches from 1.464 V at fs_cold and 1.366 V 
 the whole circuit with the redrawn, extracted core meets catch_all and control_catch at every
 corner (clean-clone CI run, README).
 
+## The catch margin at fs_cold
+
+With 1 % of margin at fs_cold one of ten fixed-seed samples missed the 1.5 V catch (design review,
+X4). The budget is a threshold of at most 1.455 V there (code 0, 1 ms after a reset, extracted
+core). Scaling the drawn core's extracted wiring showed that halving it would just meet the
+budget and that A's and D's wiring count most; about 60 of its 152 fF sit in the devices' own
+contacts, so a drawing alone could not halve it. Fix: the leg units drawn as one run per side on
+a shared diffusion with one gate contact (128.6 fF), then MN4 at 0.4 um, MP3 at 16 um and MN3 at
+4 um, which bring the threshold to 1.446 / 1.443 V on the code map's core deck (the catch
+attempt record, attempts 9 to 11, with each lever's figure). The own row catch_margin holds the
+ring bench at 1.455 V at fs_cold in CI. The drawn core grew from 2,351 to 2,415 um2 and its
+n-well from 1,470 to 1,646 um2; the benches' well junction is scaled with that area.
+
+## A wider p side lost the kept code at ff_hot
+
+All four p devices a third wider caught from 1.437 V at fs_cold, but at ff_hot the search's
+first failing code moved from 2 to 3 and it kept code 1, at which D drifted up for 43 us after
+the final clearing reset and the cell tripped before the logic's verdict; the quiet bench stopped
+on its missing armed windows. Widening only MP3 and MP4 did the same. A wider MP3 holds C up
+harder and slows D's drift, so a code whose drift trips the cell in tens of microseconds passes
+the search's 15 us hold window, and two codes of back-off no longer reach a code that holds.
+Fix: the p widths stay at three times the published ones; the margin comes from the drawing,
+MN4, MN3 and MP3's length (above), with which ff_hot fails code 2 and keeps code 0 as before.
+
 ## Schmitt trigger
 
 The first trigger's rising threshold was 0.71 V at ss_cold and 0.77 V at fs_cold, and its
@@ -559,7 +583,9 @@ ngspice from the signoff run folder). The junction is written as a diode from th
 current at 0.8 V (13 to 15 mA at 30 C for this area) with its emission coefficient, energy gap and
 temperature exponent, 100 ohm of estimated spreading resistance, and no capacitance (about
 0.13 pF at -1.8 V, measured on the kit model). With it the lowest VDD - VSS after 3 V is -0.9 to
--1.0 V (scratch deck of the recovery attempts). It does not limit B above VDD or C below VSS.
+-1.0 V (scratch deck of the recovery attempts). It does not limit B above VDD or C below VSS. The
+compact drawing of the fs_cold margin has 1,646 um2 of well (165 um of edge); its saturation
+current is the first one scaled with the area, the edge's share not taken apart.
 
 ## Logic bridges on the pin rails
 

@@ -91,9 +91,84 @@ settle_cycles 62.4; no trip, control burst caught in both) and kept the 1.5 V ca
 (15.6 / 7.5 ns) and ss_cold (0 / 7.4 ns); MN5 at 4.5 um did not arm the schematic. MP5 went to
 12 um.
 
+## The fs_cold margin budget (attempts 9 to 11)
+
+The budget (architecture, budgets): the fs_cold threshold at code 0, 1 ms after a reset, at most
+1.455 V on the extracted core in both polarities, 3 % under the 1.5 V of catch_all, since in ten
+fixed-seed samples at 1.5 V one missed (design review, X4). Every threshold here is from
+tools/amp_search.py on a copy of the code map's core deck at fs_cold (the analog top, kit buffers
+on RST and the code lines, a 40 us clearing reset, the burst 1 ms after release, code 0), 0.4 %
+steps, with the netlist of `signoff extract signoff/tw_core.toml` of the drawing named (extracted;
+the reset unit and the Schmitt trigger schematic). Wiring here means the capacitors that the
+extraction adds on the four cell nodes. The drawn core at the start: A 36.0, B 31.0, C 42.7,
+D 42.0 fF (151.7 fF), threshold 1.487 / 1.482 V.
+
+Levers measured first, on that netlist with its capacitors edited (positive polarity unless two
+figures are given):
+
+| change to the extracted netlist | threshold (V) |
+|---|---|
+| none | 1.487 / 1.482 |
+| every wiring capacitor on A to D halved | 1.451 / 1.451 |
+| every wiring capacitor on A to D removed | 1.417 / 1.422 |
+| those on A removed (36.0 fF) | 1.451 |
+| those on D removed (42.0 fF) | 1.456 |
+| those on C removed (42.7 fF) | 1.468 |
+| those on B removed (31.0 fF) | 1.476 |
+| D to VDD removed (13.9 fF) | 1.488 |
+| between the cell nodes removed (22.6 fF) | 1.460 |
+| from the cell nodes to VSS removed (33.2 fF) | 1.460 |
+| each node's capacitor to the rail it moves away from moved to the other rail | 1.480 |
+| MN4 0.4 um long (from 0.6) | 1.468 |
+| MP3 16 um long (from 12) | 1.476 |
+
+The wiring on A and D counts most, and D's capacitance to VDD (the n-well under its tracks and
+MP3's gate pad) not at all. Halving the wiring alone would meet the budget with 0.3 % to spare,
+and the ring bench at 1.455 V, which reads a little above this deck, would not be met with it.
+
+### Attempt 9: the compact drawing
+
+Drawing only: each side's leg units of a row are one run on one diffusion (units of legs 3, 3, 3,
+3, 2, 2, 1 side by side, each sharing a stripe with the next, node stripes and leg stripes in
+turn), their gates joined by a poly bar 0.075 um above the diffusion with one gate contact per
+run, and the rows no longer folded. DRC clean and LVS matched (`signoff run signoff/tw_core.toml
+--only drc,lvs`). The cell nodes carry A 29.7, B 25.1, C 37.1, D 36.6 fF (128.6 fF, 15 % less);
+moving the rows, doubling the m2 track pitch or doubling the m3 column pitch each moved the sum
+by 1 to 5 %. Threshold 1.476 / 1.476 V: not met. Of the 152 fF, about 60 fF sit in the devices'
+own contacts and gate pads (an extraction with every track and column left out); the rest is
+tracks, columns and stubs.
+
+### Attempt 10: MN4 and MP3 longer, on the compact drawing
+
+MN4 at 0.4 um (pulls A down harder once B lifts) and MP3 at 16 um (more gate coupling D to VDD),
+drawn and extracted: 1.454 / 1.450 V, inside the budget. The ring bench at fs_cold at 1.455 V
+(`signoff sim signoff/tripwire.toml ring --corner fs_cold --at amp=1.455 --at pol=1,-1 --samples
+0`, extracted core, reltol 1e-4) missed the positive burst: the flag fell twice and came back
+high (a 395.9 ns lower bound) and caught the negative one at 24.67 ns. On this base MN4 at 0.3 um
+gave nothing more (1.454 V) nor did the MN4 leg units at 0.5 um instead of 1 um (1.455 V).
+
+### Attempt 11 (kept): MN3 at 4 um as well
+
+MN3 at 4 um halves its gate on C and narrows the MN4 row: 1.446 / 1.443 V drawn and extracted
+(A 29.3, B 23.8, C 34.5, D 41.5 fF, D's share to VDD 14 fF). The ring bench at 1.455 V caught
+both polarities, 15.68 / 24.35 ns (same command, on a copy at this attempt). The quiet bench at
+ff_hot kept code 0 (first failing code 2, settle 23.4 cycles) with no trips, and the armed state
+held 10 ms from its operating point at ff_hot (B 12.6 mV) and sf_hot (B 30.7 mV) on the code
+map's hold deck. The drawn core is 2,415 um2 (48.5 x 49.7 um, was 2,351).
+
+Rejected on the way, both drawn and extracted:
+- All four p devices a third wider (MP1 and MP4 12 um fingers): 1.437 / 1.437 V, and the ring
+  at 1.455 V caught both polarities. But the code map's hold deck at sf_hot found the tripped
+  state from the armed guess, and at ff_hot the search's first failing code moved to 3, so the
+  search kept code 1, at which D drifted up over 43 us after the final reset and the cell tripped
+  before the logic's verdict (quiet at ff_hot, a run that stopped on its missing armed windows).
+- Only MP3 and MP4 a third wider: 1.442 / 1.442 V, the same failure at ff_hot (first failing
+  code 3, kept code 1 not held). A wider MP3 slows D's drift, so a code that drifts over tens of
+  microseconds passes the search's 15 us window; the two codes of back-off then do not suffice.
+
 ## Best figures and what stays unmet
 
-catch_all: met at every corner with attempt 8's cell and the reset of doc/attempts/rearm.md
+catch_all: met at every corner with attempt 8's cell and the reset of the rearm attempt record
 (MP5 20/0.16 um), in the whole circuit with the extracted core (`make test`, clean-clone run of
 2026-12-23: 15.6 / 24.0 ns at fs_cold, 0 / 7.4 ns at ss_cold, 0 / 6.9 ns at tt, 0 / 6.4 ns at
 ff_hot, 0 / 6.1 ns at sf_hot). Every corner keeps code 0. At fs_cold the cell catches 1.5 V only
