@@ -257,11 +257,13 @@ says so.
    * - X4
      - The 1.5 V catch at fs_cold misses in mismatch.
      - high
-     - The margin budget (fs_cold threshold at most 1.455 V, extracted, code 0, 1 ms after a
-       reset): the leg units drawn as runs on one diffusion (cell-node wiring 152 to 129 fF),
-       MN4 at 0.4 um, MN3 at 4 um and MP3 at 16 um; 1.446 / 1.443 V on the code map's core deck
-       (the catch attempt record, attempts 9 to 11).
-     - catch_margin (ring at fs_cold, 1.455 V, both polarities, in CI); `make mismatch-catch`
+     - Partly: the leg units drawn as runs on one diffusion (cell-node wiring 152 to 129 fF)
+       and MP3 at 16 um bring the fs_cold threshold (extracted, code 0, 1 ms after a reset) from
+       1.487 / 1.482 to 1.472 / 1.468 V. The 1.455 V budget is not met: MN4 at 0.4 um and MN3 at
+       4 um reached 1.446 V but lost the locked rearm at ss_cold (the catch attempt record,
+       attempts 9 to 11; a low-threshold MP5 is proposed in the design notes).
+     - catch_margin (ring at fs_cold, 1.455 V, both polarities, in CI; pending while the budget
+       is unmet); `make mismatch-catch`
        (ten fixed-seed samples at 1.5 V, recorded in the design notes with each miss).
    * - X5
      - Ground-referenced logic bridges hand the cell a false reset under a VSS bounce.

@@ -127,7 +127,8 @@ proc run {key side} {
 }
 
 # matched rows: outer device in halves, inner device and leg units mirrored about
-# the centre; tokens o outer half, h inner half, i inner whole, d dummy, 0-3 leg units
+# the centre; tokens o outer half, h inner half, i inner whole, d dummy, 0-3 a leg unit,
+# r a run of leg units (one side)
 proc mrow {o i un rail centre half} {
     global dev
     lassign $dev($o) t wo lo
@@ -149,16 +150,13 @@ proc mrow {o i un rail centre half} {
     }
     return [list $rail $row]
 }
-# one row, or folded into two whose centres line up; an inner device too narrow
-# to halve sits whole in a centre, opposite a dummy unit in a single row
-proc matched {o i un rail {fold 0}} {
+# one row: an inner device too narrow to halve sits whole in the centre, opposite a dummy unit
+# (rows are no longer folded in two: with the leg units in runs they are narrow enough, and a
+# second row lengthened the cell nodes' columns)
+proc matched {o i un rail} {
     global dev
     if {[lindex $dev($o) 1] / 2.0 < 0.42} { error "$o too narrow to halve" }
     set halves [expr {[lindex $dev($i) 1] / 2.0 >= 0.42}]
-    if {$fold} {
-        if {$halves} { set c {}; set hb {h 3 2 o 3 d} } else { set c {i}; set hb {3 2 o 3 d} }
-        return [list [mrow $o $i $un $rail {0} {3 2 1 3 d}] [mrow $o $i $un $rail $c $hb]]
-    }
     if {$halves} { set c {0}; set h {h o r d} } else { set c {0 i d}; set h {o r d} }
     return [list [mrow $o $i $un $rail $c $h]]
 }

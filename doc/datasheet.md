@@ -96,26 +96,27 @@ amplitude is the first peak on VDD.
 
 ## Results
 
-The table summarises `signoff run signoff/tripwire.toml` as run by a clean-clone run of .ci/run on
-2026-12-24 (signoff 1.6c, SIGNOFF OPEN, exit 0) on the commit with the benches on physical rails,
-the overdrive bench and the logic's armed verdict, with the core extracted from its layout and the
-other blocks as schematic transistors. A row marked not met stands in signoff/pending with its
-reason.
+The table summarises `signoff run signoff/tripwire.toml` run in the work tree on 2026-12-24
+(signoff 1.6c) on the cell with the compact drawing and MP3 at 16 um (the design of the commit
+that sets MN4 back to 0.6 um), with the core extracted from its layout and the other blocks as
+schematic transistors; the clean-clone CI run of the README repeats it. A row marked not met
+stands in signoff/pending with its reason.
 
 | row | limit | result | where | from | status |
 |---|---|---|---|---|---|
 | catch_typ: 1.0 V caught within 20 ns, tt | 20 ns | no trip at 1.0 V, either polarity (delay over 395.9 ns, the end of the window) | tt | extracted core | not met, out of reach |
-| catch_all: 1.5 V caught within 30 ns, every corner | 30 ns | 15.6 ns (+) and 24.0 ns (-) at fs_cold; 0 and 6.9 ns at tt; 0 and 7.4 ns at ss_cold; 0 and 6.4 ns at ff_hot; 0 and 6.1 ns at sf_hot | every corner | extracted core | met |
+| catch_all: 1.5 V caught within 30 ns, every corner | 30 ns | 15.5 ns (+) and 7.4 ns (-) at fs_cold; 0 and 6.8 ns at tt; 0 and 7.3 ns at ss_cold; 0 and 6.4 ns at ff_hot; 0 and 6.1 ns at sf_hot | every corner | extracted core | met |
+| catch_margin (own): 1.455 V caught within 30 ns at fs_cold | 30 ns | no trip in either polarity (over 395.9 ns) | fs_cold | extracted core | not met, pending |
 | no_trip_ring: 250 mV, both polarities | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ramp: 10 us ramp, 1.62 to 1.98 V | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ring_mc, no_trip_ramp_mc | 0 trips | 0 in each of 10 samples | tt | extracted core | met |
 | settle, settle_mc | 64 cycles | 62.4 (23.4 at ff_hot) | every corner, 10 samples | extracted core | met |
-| rearm: flag high within 50 ns of release | 50 ns | 0 ns; the rearm's reset after the 1.5 V trip lasted 1.32 ms at tt, ff_hot, sf_hot and fs_cold and 3.35 ms at ss_cold | every corner | extracted core | met |
+| rearm: flag high within 50 ns of release | 50 ns | 0 ns; the rearm's reset after the 1.5 V trip lasted 1.32 ms at tt, ff_hot, sf_hot and fs_cold and 3.42 ms at ss_cold (flag high 2.10 ms into it) | every corner | extracted core | met |
 | rearm_hold: no drop after a rearm | 0 | 0 | every corner | extracted core | met |
 | powerup: flag over VDD after the search | 0.9 | 1 | every corner | extracted core | met |
-| standby: 1.8 V, 27 C | 100 nA | 0.88 nA | tt | extracted core | met |
-| standby_hot (stretch) | 2 uA | 7.0 uA | ff_hot | extracted core | not met, stretch |
-| model_agree: 20, 60, 200 MHz | 15 % | 8.3 % | tt | model against extracted core | met |
+| standby: 1.8 V, 27 C | 100 nA | 0.94 nA | tt | extracted core | met |
+| standby_hot (stretch) | 2 uA | 5.7 uA | ff_hot | extracted core | not met, stretch |
+| model_agree: 20, 60, 200 MHz | 15 % | 8.2 % | tt | model against extracted core | met |
 | logic_bench: failures | 0 | 0 | | Icarus | met |
 | logic_reset: unknown outputs | 0 | 0 | | Icarus | met |
 | flow_route: routing and antenna violations | 0 | 0 | slow, fast | OpenROAD flow | met |
@@ -123,24 +124,29 @@ reason.
 | flow_hold: worst hold slack, 5 % derate | 0 ns | 0.147 ns | slow, fast | OpenROAD flow | met |
 
 Recovery after 3 V of either polarity, held tripped 1 ms (overdrive bench, same run): re-armed at
-tt, fs_cold, ff_hot and sf_hot with no re-trip at release, no drop in the hold, armed 1 and done
-held; at ss_cold the cell is not cleared and armed reads 0 (not met, pending). At 2 V and 2.5 V
-(`make overdrive`, outside CI) the same holds, ss_cold included. The processor's flag event_n,
-a kit gate on the watched rails, is high before each 1.5 V burst and low after its catch at every
-corner, and stays high through the 250 mV bursts and the ramp.
+tt (resets of 1.37 ms), fs_cold, ff_hot and sf_hot (1.32 to 1.33 ms) with no re-trip at release,
+no drop in the hold, armed 1 and done held; at ss_cold the cell is not cleared and armed reads 0
+(not met, pending). At 2 V and 2.5 V (`make overdrive`, outside CI, run on the cell before the
+compact drawing) the same held, ss_cold included. The processor's flag event_n, a kit gate on
+the watched rails, is high before each 1.5 V burst and low after its catch at every corner, and
+stays high through the 250 mV bursts and the ramp.
 
 The design's own rows in the same run: the Schmitt trigger's rising threshold is at most 0.568 V
 (fs_cold, against 0.65 V) and its falling threshold at least 0.251 V (ss_cold, against 0.15 V);
 no trip while idle after the ramp at any corner; the 1.5 V control burst after the standby window
 is caught at every corner and in every mismatch sample (control_catch); the core alone catches at
-60 MHz from 1.358 V at tt (core_catch_60, within 1.5 V).
+60 MHz from 1.358 V (+) and 1.338 V (-) at tt (core_catch_60, within 1.5 V). The fs_cold catch
+margin: the core alone, code 0, 1 ms after a reset, catches from 1.472 V (+) and 1.468 V (-) at
+fs_cold (code map's core deck, extracted; the catch attempt record), against the 1.455 V of the
+margin budget, which is not met.
 ## Threshold before and after calibration
 
 The minimum detected amplitude is the lowest first peak of the specified 60 MHz ringing that
 leaves the flag low, bisected to 2 % by tools/amp_search.py, 1 ms after the clearing reset. Before
 calibration is code 0, the bare cell; after calibration is the code the search keeps. The figures
-come from `make codemap` (doc/codemap.md, 2026-12-23 17:04 UTC, the committed cell), which runs
-the schematic netlists of all three blocks. Every corner keeps code 0, so the two columns agree.
+come from `make codemap` (doc/codemap.md, 2026-12-23 17:04 UTC, the cell of that day, before the
+compact drawing and MP3 at 16 um; not rerun since), which runs the schematic netlists of all three
+blocks. Every corner keeps code 0, so the two columns agree.
 At ff_hot the first failing code is 2; at the other corners no code fails its hold window, so the
 search keeps the bare cell (the specification's rule). The kept code holds its armed state
 settled for 10 ms at every corner.
@@ -161,7 +167,8 @@ With the core extracted, the threshold at tt is higher, 1.358 V (+) and 1.345 V 
 
 The plot is made by tools/datasheet_plots.py (`make plots`) from doc/data/model_tt.json, the
 record of `make datasheet-record`: the model bench at tt with the core extracted, code 0 and a
-1 ms arming age, run on 2026-12-23 on the committed cell (MP5 20/0.16 um) with six
+1 ms arming age, run on 2026-12-23 on the cell of that day (MP5 20/0.16 um, before the compact
+drawing and MP3 at 16 um; not rerun since) with six
 frequencies more than CI's. The dots are the core's
 minimum detected amplitudes, bisected to 0.5 % with the whole analog top started from its aged
 node levels. The lines are the model's equations with the parameters fitted at 10, 40, 100 and
@@ -196,14 +203,16 @@ is not fitted in CI, because tt keeps code 0.
 
 Standby is the supply current of the analog blocks with the search finished and its clock
 stopped, averaged over a 100 us window that starts 1 ms after the last rearm applies the kept code (quiet bench, gmin 1e-15, same
-run as the results): 0.86 nA at tt (limit 100 nA; 0.63 to 1.78 nA over the 10 mismatch samples).
+run as the results): 0.94 nA at tt (limit 100 nA; 0.62 to 1.41 nA over the 10 mismatch samples).
 It is set by the levels of A and D, which bias MP4 and MN1 with their legs below threshold; MP5
-at 0.16 um keeps A up (1.52 V at tt), where at 0.15 um its leakage into RST pulled A down to
-1.29 V and standby was 67.6 nA (the clean-clone run with MP5 at 12/0.15 um). At the hot corners leakage takes over: 7.0 uA at ff_hot (the
-stretch limit is 2 uA) and 0.89 uA at sf_hot; at the cold corners it is under 0.4 nA.
+at 0.16 um keeps A up (1.51 V at tt), where at 0.15 um its leakage into RST pulled A down to
+1.29 V and standby was 67.6 nA (the clean-clone run with MP5 at 12/0.15 um). At the hot corners leakage takes over: 5.7 uA at ff_hot (the
+stretch limit is 2 uA) and 0.79 uA at sf_hot; at the cold corners it is under 0.4 nA.
 
-The core with its legs is drawn in Magic from the kit's device generators and occupies 2,351 um2
-(layout/tw_core.tcl, DRC clean and LVS matched by `signoff run signoff/tw_core.toml`). The reset
+The core with its legs is drawn in Magic from the kit's device generators and occupies 2,415 um2
+(48.5 x 49.7 um; layout/tw_core.tcl, DRC clean and LVS matched by `signoff run
+signoff/tw_core.toml`). Each side's leg units of a row are one run on a shared diffusion with
+one gate contact, which keeps the cell nodes' wiring at 25 to 42 fF each (extracted). The reset
 unit and the Schmitt trigger are not drawn.
 
 ![drawn core](layout/tw_core.png)
@@ -214,10 +223,12 @@ unit and the Schmitt trigger are not drawn.
 |---|---|---|
 | catch_typ | the core alone catches 1.358 V at tt with the core extracted (model bench); no trip at 1.0 V | tt keeps code 0, since no code fails its hold window there, and every bare cell that caught lower lost the armed state at ff_hot or the reset at ss_cold (the catch_typ attempt records) |
 | overdrive_stranded, overdrive_armed | at ss_cold no rearm clears the cell after 2 V or more of either polarity; a reset that clears B (MN4 at L = 2 um) still leaves C at -0.02 V and the cell trips again at release | MN4, with B pumped above VDD on its gate, holds A under MN2's threshold against the diode-connected MP5 at -40 C (the rearm record) |
-| standby_hot (stretch) | 7.0 uA at ff_hot | subthreshold leakage of the cell at 125 C |
+| catch_margin and the fs_cold margin budget | the core alone catches from 1.472 / 1.468 V at fs_cold (budget 1.455 V); the ring bench misses 1.455 V | the sizes that reach the budget (MN4 0.4 um, MN3 4 um: 1.446 V) leave a trip held at ss_cold unrearmed within 5.12 ms (the catch attempt record, attempts 9 to 11) |
+| standby_hot (stretch) | 5.7 uA at ff_hot | subthreshold leakage of the cell at 125 C |
 
 After the recovery from a burst of 2 V or more the rearm's reset has held the cell 1.3 ms, and at
 fs_cold a reset that long leaves the cell less sensitive for a while after it: a 650 us reset moved
 the fs_cold threshold 1 ms later to 1.514 / 1.499 V on the code-map core deck (scratch run of the
-rearm record, extracted core); the 1.28 ms hold was not measured. An armed cell is rearmed in four
+rearm record, extracted core, on the cell before the compact drawing); the 1.28 ms hold was not
+measured. An armed cell is rearmed in four
 cycles, so the catch after an ordinary rearm is unchanged.

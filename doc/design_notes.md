@@ -95,12 +95,46 @@ With 1 % of margin at fs_cold one of ten fixed-seed samples missed the 1.5 V cat
 X4). The budget is a threshold of at most 1.455 V there (code 0, 1 ms after a reset, extracted
 core). Scaling the drawn core's extracted wiring showed that halving it would just meet the
 budget and that A's and D's wiring count most; about 60 of its 152 fF sit in the devices' own
-contacts, so a drawing alone could not halve it. Fix: the leg units drawn as one run per side on
-a shared diffusion with one gate contact (128.6 fF), then MN4 at 0.4 um, MP3 at 16 um and MN3 at
-4 um, which bring the threshold to 1.446 / 1.443 V on the code map's core deck (the catch
-attempt record, attempts 9 to 11, with each lever's figure). The own row catch_margin holds the
-ring bench at 1.455 V at fs_cold in CI. The drawn core grew from 2,351 to 2,415 um2 and its
-n-well from 1,470 to 1,646 um2; the benches' well junction is scaled with that area.
+contacts, so a drawing alone could not halve it. The leg units are now drawn as one run per side
+on a shared diffusion with one gate contact (128.6 fF on the four nodes), and MP3 is 16 um long:
+the threshold is 1.472 / 1.468 V on the code map's core deck, from 1.487 / 1.482 V. The budget is
+not met (the catch attempt record, attempts 9 to 11, with each lever's figure): MN4 at 0.4 um and
+MN3 at 4 um reached 1.446 / 1.443 V, but the 1.5 V trip held at ss_cold was then no longer
+rearmed (below). The own row catch_margin holds the ring bench at 1.455 V at fs_cold in CI and
+stands in the pending list. The drawn core grew from 2,351 to 2,415 um2 and its n-well from 1,470
+to 1,646 um2; the benches' well junction is scaled with that area.
+
+## The 1.5 V catch at fs_cold in mismatch
+
+`make mismatch-catch` (`signoff sim signoff/catch_mc.toml ring --corner fs_cold --at amp=1.5
+--samples 10`, the ring bench with the extracted core, signoff's fixed seeds, run in the work tree
+on 2026-12-24 on the kept cell: the compact drawing and MP3 at 16 um) caught 1.5 V in all ten
+samples in both polarities; no sample missed. Delays in ns from the first peak (0 where the flag
+was already low at it):
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | nominal |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| + | 15.45 | 15.58 | 15.38 | 15.56 | 15.53 | 0 | 15.39 | 15.48 | 15.38 | 0 | 15.46 |
+| - | 7.42 | 24.27 | 7.46 | 7.47 | 7.49 | 7.36 | 7.39 | 7.41 | 7.40 | 7.37 | 7.43 |
+
+Before this work sample 4 missed at positive polarity (the flag fell twice and came back high)
+and the nominal run at negative polarity caught only on the third peak (24.0 ns); now the
+nominal negative run and nine samples catch on the first peak, and sample 2 on the third
+(24.27 ns). The margin budget itself stays unmet (above), so these samples are no proof of a
+3 % margin.
+
+## A shorter MN4 lost the rearm at ss_cold
+
+With MN4 at 0.4 um (and MN3 at 4 um) the rearm bench's 1.5 V trip, held 10 ms at ss_cold, was
+never cleared in the 5.12 ms reset: MN4, with B at its tripped level on its gate, holds A under
+MN2's threshold against the diode-connected MP5, and before this change the flag read high only
+2.04 ms into the reset. MP5 at 24 and 28 um did not help (A cannot rise above RST less MP5's
+threshold); MN4 at 0.5 um did not either; MN4 at 0.6 um with MN3 at 4 um cleared B after 3.1 to
+3.2 ms but left C unrecovered at release, and the cell tripped again. Fix: MN4 stays at 0.6 um and
+MN3 at 8 um, and the fs_cold margin budget stays unmet. Proposed, not built: MP5 as the kit's
+low-threshold pfet (20/0.35 um), which read the flag high 115 us into the same reset with MN4 at
+0.4 um; C then still needs its own recovery before release (MN5 or the hold after the flag reads
+high). It changes the reset unit's technique and wants the architecture's review first.
 
 ## A wider p side lost the kept code at ff_hot
 
@@ -110,8 +144,7 @@ the final clearing reset and the cell tripped before the logic's verdict; the qu
 on its missing armed windows. Widening only MP3 and MP4 did the same. A wider MP3 holds C up
 harder and slows D's drift, so a code whose drift trips the cell in tens of microseconds passes
 the search's 15 us hold window, and two codes of back-off no longer reach a code that holds.
-Fix: the p widths stay at three times the published ones; the margin comes from the drawing,
-MN4, MN3 and MP3's length (above), with which ff_hot fails code 2 and keeps code 0 as before.
+Fix: the p widths stay at three times the published ones.
 
 ## Schmitt trigger
 

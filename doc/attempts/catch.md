@@ -3,9 +3,10 @@
 Each attempt is a sizing of the cell, its legs and its reset unit. The attempts that bear on the
 1.0 V catch at tt (catch_typ) have a record each under the catch_typ attempts, one file per
 attempt; the first six attempts of the project were judged mainly there and are recorded only
-there. The two below bear on the 1.5 V catch at fs_cold and ss_cold (catch_all) and were judged
-on the extracted core; the last is also the catch_typ record with the best figure, 1.358 V. All
-figures are schematic unless they say extracted.
+there. Attempts 7 and 8 bear on the 1.5 V catch at fs_cold and ss_cold (catch_all) and attempts
+9 to 11 on the fs_cold margin budget; all were judged on the extracted core. Attempt 8 is also
+the catch_typ record with the best figure at its time, 1.358 V. All figures are schematic unless
+they say extracted.
 
 ## Attempt 7: the drawn core
 
@@ -118,13 +119,14 @@ figures are given):
 | D to VDD removed (13.9 fF) | 1.488 |
 | between the cell nodes removed (22.6 fF) | 1.460 |
 | from the cell nodes to VSS removed (33.2 fF) | 1.460 |
-| each node's capacitor to the rail it moves away from moved to the other rail | 1.480 |
+| each node's capacitor to one rail moved to the rail the node follows in a trip (B and D to VDD, A and C to VSS) | 1.480 |
 | MN4 0.4 um long (from 0.6) | 1.468 |
 | MP3 16 um long (from 12) | 1.476 |
 
 The wiring on A and D counts most, and D's capacitance to VDD (the n-well under its tracks and
-MP3's gate pad) not at all. Halving the wiring alone would meet the budget with 0.3 % to spare,
-and the ring bench at 1.455 V, which reads a little above this deck, would not be met with it.
+MP3's gate pad) not at all. Halving the wiring alone would meet the budget with 0.3 % to spare;
+the ring bench reads a little above this deck (attempt 10 met the deck at 1.454 V and missed the
+ring at 1.455 V).
 
 ### Attempt 9: the compact drawing
 
@@ -147,24 +149,59 @@ drawn and extracted: 1.454 / 1.450 V, inside the budget. The ring bench at fs_co
 high (a 395.9 ns lower bound) and caught the negative one at 24.67 ns. On this base MN4 at 0.3 um
 gave nothing more (1.454 V) nor did the MN4 leg units at 0.5 um instead of 1 um (1.455 V).
 
-### Attempt 11 (kept): MN3 at 4 um as well
+### Attempt 11: MN3 at 4 um as well
 
 MN3 at 4 um halves its gate on C and narrows the MN4 row: 1.446 / 1.443 V drawn and extracted
-(A 29.3, B 23.8, C 34.5, D 41.5 fF, D's share to VDD 14 fF). The ring bench at 1.455 V caught
-both polarities, 15.68 / 24.35 ns (same command, on a copy at this attempt). The quiet bench at
-ff_hot kept code 0 (first failing code 2, settle 23.4 cycles) with no trips, and the armed state
-held 10 ms from its operating point at ff_hot (B 12.6 mV) and sf_hot (B 30.7 mV) on the code
-map's hold deck. The drawn core is 2,415 um2 (48.5 x 49.7 um, was 2,351).
+(A 29.3, B 23.8, C 34.5, D 41.5 fF). The ring bench at 1.455 V caught both polarities, 15.68 /
+24.35 ns (same command, on a copy at this attempt); the quiet bench at ff_hot kept code 0 with no
+trips, and the armed state held 10 ms from its operating point at ff_hot (B 12.6 mV) and sf_hot
+(B 30.7 mV) on the code map's hold deck. The budget was met.
 
-Rejected on the way, both drawn and extracted:
-- All four p devices a third wider (MP1 and MP4 12 um fingers): 1.437 / 1.437 V, and the ring
-  at 1.455 V caught both polarities. But the code map's hold deck at sf_hot found the tripped
-  state from the armed guess, and at ff_hot the search's first failing code moved to 3, so the
-  search kept code 1, at which D drifted up over 43 us after the final reset and the cell tripped
-  before the logic's verdict (quiet at ff_hot, a run that stopped on its missing armed windows).
-- Only MP3 and MP4 a third wider: 1.442 / 1.442 V, the same failure at ff_hot (first failing
-  code 3, kept code 1 not held). A wider MP3 slows D's drift, so a code that drifts over tens of
-  microseconds passes the search's 15 us window; the two codes of back-off then do not suffice.
+The whole circuit (`signoff run signoff/tripwire.toml` in the work tree on this attempt's commit)
+then missed the locked rearm rows at ss_cold: the 1.5 V trip held 10 ms was never cleared in the
+5.12 ms reset (the flag never read high; rearm 230 us, rearm_hold not measured), where the cell
+before this work read high 2.04 ms into it. Variants, each `signoff sim signoff/tripwire.toml
+rearm --corner ss_cold --samples 0` on a copy:
+
+| change from attempt 11 | flag high in the reset | release | rearm |
+|---|---|---|---|
+| none | never in 5.12 ms | | missed |
+| MP5 24 um, 28 um (from 20) | never | | missed |
+| MN4 0.5 um | never | | missed |
+| MN4 0.6 um | 3.11 ms | trips again | missed |
+| MN3 8 um | never | | missed |
+| MP3 12 um | never | | missed |
+| MN4 0.6 um, MP3 12 um (MN3 4 um alone) | 3.24 ms | trips again | missed |
+| MN4 0.6 um, MN3 8 um (MP3 16 um alone) | 2.10 ms | armed | met |
+| MN4 0.6 um, MN3 8 um, MP3 12 um (the drawing alone) | 2.38 ms | armed | met |
+
+MN4 with B on its gate holds A against the diode-connected MP5, and a shorter MN4 or a stronger
+MN3 leaves A under MN2's threshold for longer than the 5.12 ms an attempt may take, or leaves C
+unrecovered at release. Wider MP5 does not lift A above RST less its threshold. The same three
+levers that gave the fs_cold margin cost the locked rearm at ss_cold, so no sizing tried meets
+both. Also rejected on the way, both drawn and extracted:
+- All four p devices a third wider (MP1 and MP4 12 um fingers): 1.437 / 1.437 V, but the code
+  map's hold deck at sf_hot found the tripped state from the armed guess, and at ff_hot the
+  search's first failing code moved to 3, so it kept code 1, at which D drifted up for 43 us
+  after the final reset and the cell tripped before the logic's verdict (quiet at ff_hot).
+- Only MP3 and MP4 a third wider (on attempt 11): 1.442 / 1.442 V, the same failure at ff_hot.
+- MP3 at 20 um on the kept cell below: 1.468 / 1.464 V, rearm at ss_cold met (1.93 ms), 16 %
+  more area (2,808 um2); not kept for 0.004 V.
+
+A reset device of another threshold flavour (MP5 as the kit's low-threshold pfet, 20/0.35 um,
+on attempt 11's cell) read the flag high 115 us into the ss_cold reset, but C had not recovered
+at release and the cell tripped again; it changes the reset unit's technique and is proposed in
+the design notes, not built.
+
+### Kept: the compact drawing and MP3 at 16 um
+
+MN4 at 0.6 um and MN3 at 8 um as before, MP3 at 16 um on the compact drawing: 1.472 / 1.468 V
+(A 30.8, B 25.1, C 38.4, D 41.5 fF), the rearm at ss_cold met (flag high 2.10 ms into the
+reset, armed), overdrive at tt and fs_cold met (on a copy, `signoff sim signoff/tripwire.toml
+overdrive --corner tt,fs_cold --samples 0`). The drawn core is 2,415 um2 (48.5 x 49.7 um, was
+2,351 um2). The budget stays unmet after attempts 9 to 11: the best figure that keeps every
+locked row is 1.472 V, 1.9 % under 1.5 V against the 3 % asked; catch_margin stands in the
+pending list with it.
 
 ## Best figures and what stays unmet
 
