@@ -65,26 +65,26 @@ rst_n rises, and no failure 62, the worst case.
 
 ## Results
 
-The table is spec/table.md of a clean-clone run of .ci/run (signoff 1.6c) on 2026-12-24, on the
-commit that puts the benches on physical rails (the n-well junction, logic bridges on the pin
-rails), adds the overdrive bench and the logic's armed verdict, and holds a rearm of a tripped
-cell 128 cycles after the flag reads high; it ended SIGNOFF OPEN with exit 0 in 1,877 s (31.3
-minutes, over the 30 minutes that CI aims at): pytest 39 s, signoff/tw_core.toml 11 s and
-signoff/tripwire.toml 1,808 s (1,347 s for the rows, 461 s for the faults). The wall time of
-each bench is printed at the end of the CI log. The core is simulated extracted from its layout,
-and the reset unit, the Schmitt trigger and the kit cells as schematic transistors, with the
-search logic in Icarus through ngspice's d_cosim. signoff words the status of every row with a
-transistor block in it as "on the schematic"; the model bench's rows (model_agree,
-core_catch_60) ran with the core extracted too. The logic rows come from Icarus and the OpenROAD
-flow. catch_typ reads missed with a figure: the ring bench prints a miss as the time from the first
-peak to the end of its window, a lower bound on the delay. The same run gave `signoff run
-signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS and the core row on the extracted core, 2,351 um2,
-both planted faults caught), and the two planted faults of signoff/tripwire.toml were caught.
+The table is spec/table.md of a clean-clone run of .ci/run (signoff 1.6c) on 2026-12-24, on
+commit b13e9d9: the core with its leg units drawn as runs on a shared diffusion and MP3 at 16 um,
+the whole-circuit benches at reltol 1e-3 and the shortened model bench. It ended SIGNOFF OPEN with
+exit 0 in 1,486 s (24.8 minutes; CI aims at 30): pytest 50 s,
+signoff/tw_core.toml 17 s and signoff/tripwire.toml 1,394 s (1,018 s for the rows,
+375 s for the faults). The wall time of each bench is printed at the end of the CI log. The
+core is simulated extracted from its layout, and the reset unit, the Schmitt trigger and the kit
+cells as schematic transistors, with the search logic in Icarus through ngspice's d_cosim.
+signoff words the status of every row with a transistor block in it as "on the schematic"; the
+model bench's rows (model_agree, core_catch_60) ran with the core extracted too. The logic rows
+come from Icarus and the OpenROAD flow. catch_typ and catch_margin read missed with a figure: the
+ring bench prints a miss as the time from the first peak to the end of its window, a lower bound
+on the delay. The same run gave `signoff run signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS and the
+core row on the extracted core, 2,415 um2, both planted faults caught), and the two planted faults
+of signoff/tripwire.toml were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Calibrated, typical: 1.0 V peak ringing of either polarity caught, flag low within 20 ns of the first peak | at most 20 | 395.9 | ns | tt amp=1.0 pol=1 | 395.9 | 395.9 | missed on the schematic |
-| Calibrated, extracted core, every corner: 1.5 V peak ringing of either polarity caught, flag low within 30 ns of the first peak | at most 30 | 24.051 | ns | fs_cold amp=1.5 pol=-1 | 0 | 24.051 | met on the schematic |
+| Calibrated, extracted core, every corner: 1.5 V peak ringing of either polarity caught, flag low within 30 ns of the first peak | at most 30 | 15.464 | ns | fs_cold amp=1.5 pol=1 | 0 | 15.464 | met on the schematic |
 | No trip on 250 mV peak ringing, both polarities, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | No trip on a 10 us supply ramp across 1.62 to 1.98 V, both directions, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | No trip on 250 mV peak ringing in 10 fixed-seed mismatch samples, each with its own search | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
@@ -94,9 +94,9 @@ both planted faults caught), and the two planted faults of signoff/tripwire.toml
 | After reset release the flag is high within 50 ns | at most 50 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | After re-arming, the flag holds high through the hold run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | A power-up ramp comes up re-armed: flag over VDD after the search | at least 0.9 | 1 |  | sf_hot | 1 | 1 | met on the schematic |
-| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 0.88114 | nA | tt | 0.88114 | 0.88114 | met on the schematic |
-| Stretch: standby current at 125 C, fast corner | at most 2000 | 7009.2 | nA | ff_hot | 7009.2 | 7009.2 | missed on the schematic (stretch) |
-| Model against transistors at typical, with the code the search found: minimum detected amplitude at 20, 60 and 200 MHz, worst error | at most 15 | 8.31 | % | tt | 8.31 | 8.31 | met on the schematic |
+| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 0.94212 | nA | tt | 0.94212 | 0.94212 | met on the schematic |
+| Stretch: standby current at 125 C, fast corner | at most 2000 | 5723.5 | nA | ff_hot | 5723.5 | 5723.5 | missed on the schematic (stretch) |
+| Model against transistors at typical, with the code the search found: minimum detected amplitude at 20, 60 and 200 MHz, worst error | at most 15 | 8.15 | % | tt | 8.15 | 8.15 | met on the schematic |
 | Search logic: failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Search logic: unknown outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Search logic through the kit's stock OpenROAD flow: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -107,6 +107,7 @@ both planted faults caught), and the two planted faults of signoff/tripwire.toml
 | No trip while idle after the ramp, rearmed at the corner supply | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The cell kept quiet still catches a 1.5 V control burst after its standby window, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Core alone, aged, kept code, typical: minimum detected amplitude at 60 MHz, worse polarity, within the 1.5 V of catch_all | at most 1.5 | 1.358 | V | tt | 1.358 | 1.358 | met on the schematic |
+| The 1.5 V catch with 3 % of margin at fs_cold, the corner of least margin: 1.455 V peak ringing of either polarity caught, flag low within 30 ns of the first peak (calibrated, extracted core) | at most 30 | 395.9 | ns | fs_cold amp=1.455 pol=1 | 395.9 | 395.9 | missed on the schematic |
 | The cell kept quiet still catches a 1.5 V control burst in 10 fixed-seed mismatch samples | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | The processor's flag, a kit gate on the watched rails: high before a 1.5 V burst and low after its catch, every corner | at least 1 | 1 |  | tt amp=1.5 pol=1 | 1 | 1 | met on the schematic |
 | The processor's flag stays high through the 250 mV bursts and the ramp and falls after the control burst, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -118,26 +119,32 @@ both planted faults caught), and the two planted faults of signoff/tripwire.toml
 Catch delays from the same run, in ns (first peak to the flag's last fall; 0 where the flag was
 already low at the first peak). Every corner kept code 0.
 
-| corner | 1.0 V + | 1.0 V - | 1.5 V + | 1.5 V - |
-|---|---|---|---|---|
-| tt | no trip (over 395.9) | no trip (over 395.9) | 0 | 6.9 |
-| ss_cold | | | 0 | 7.4 |
-| ff_hot | | | 0 | 6.4 |
-| sf_hot | | | 0 | 6.1 |
-| fs_cold | | | 15.6 | 24.0 |
+| corner | 1.0 V + | 1.0 V - | 1.455 V + | 1.455 V - | 1.5 V + | 1.5 V - |
+|---|---|---|---|---|---|---|
+| tt | no trip (over 395.9) | no trip (over 395.9) | | | 0 | 6.8 |
+| ss_cold | | | | | 0 | 7.3 |
+| ff_hot | | | | | 0 | 6.4 |
+| sf_hot | | | | | 0 | 6.1 |
+| fs_cold | | | no trip (over 395.9) | no trip (over 395.9) | 15.5 | 7.4 |
+
+The fs_cold margin budget (a threshold of at most 1.455 V there, code 0, 1 ms after a reset) is
+not met: the core alone catches from 1.472 / 1.468 V (extracted, the catch attempt record), and
+the sizes that reached 1.446 V lost the locked rearm at ss_cold. In ten fixed-seed mismatch
+samples at fs_cold (`make mismatch-catch`, work tree, the same cell) 1.5 V was caught in every
+sample and polarity, at most 24.3 ns after the first peak.
 
 Recovery in the same run. After the rearm bench's 1.5 V trip, held 10 ms, the rearm's reset
 lasted 1.32 ms at tt, ff_hot, sf_hot and fs_cold, where the flag read high within 1 us, and
-3.35 ms at ss_cold, where it read high 2.04 ms into the reset; the logic read armed 1 at every
+3.42 ms at ss_cold, where it read high 2.10 ms into the reset; the logic read armed 1 at every
 corner. After 3 V of either polarity (overdrive bench) the cell was re-armed at tt (resets of
-1.36 and 1.37 ms), fs_cold, ff_hot and sf_hot (1.32 to 1.33 ms), with no re-trip and done held;
-at ss_cold neither reset cleared the cell in its 5.12 ms and armed read 0, which stands in
-signoff/pending. The model bench at tt (extracted core, code 0) fitted vth_pos 1.59 V, vth_neg
-1.71 V, tau_pos 32.1 ns, tau_neg 2000 ns (its upper bound) and k 0.94, and the SV model's
-thresholds at 20, 60 and 200 MHz lie within 8.3 % of the core's. The code map (doc/codemap.md,
-from an earlier commit, not rerun on the physical rails) gives the thresholds before and after
-calibration at every corner. The rows that are not met, and the parts not built yet, stand in
-signoff/pending with their reasons; CI prints that list after every run.
+1.37 ms), fs_cold, ff_hot and sf_hot (1.32 to 1.33 ms), with no re-trip and done held; at ss_cold
+neither reset cleared the cell in its 5.12 ms and armed read 0, which stands in signoff/pending.
+The model bench at tt (extracted core, code 0) fitted vth_pos 1.58 V, vth_neg 1.72 V, tau_pos
+30.7 ns, tau_neg 2000 ns (its upper bound) and k 0.96, and the SV model's thresholds at 20, 60
+and 200 MHz lie within 8.2 % of the core's. The code map (doc/codemap.md, from an earlier commit,
+before the compact drawing) gives the thresholds before and after calibration at every corner.
+The rows that are not met, and the parts not built yet, stand in signoff/pending with their
+reasons; CI prints that list after every run.
 
 ## Tools
 

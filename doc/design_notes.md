@@ -282,6 +282,13 @@ committed steps (clean-clone CI run), and quiet with no trips, settle 62.4 cycle
 against 0.88114, control burst caught and event_ok 1 in both. The rearm bench was not rerun at half
 steps on the physical rails.
 
+On the kept cell of the fs_cold margin work (the compact drawing and MP3 at 16 um, reltol 1e-3)
+ring at 1.5 V was rerun at half steps at fs_cold and tt on a copy (`signoff sim
+signoff/tripwire.toml ring --corner fs_cold,tt --at amp=1.5 --at pol=1,-1 --samples 0`, extracted
+core): 15.463 / 7.427 ns at fs_cold and 0 / 6.822 ns at tt, against 15.464 / 7.427 and 0 / 6.822 ns
+at the committed steps (clean-clone CI run of the README). The other benches were not rerun at
+half steps on this cell.
+
 ## Breakpoints of a zero-width pulse
 
 The fine steps through each burst come from a pulse source on a dummy node, whose corners are
