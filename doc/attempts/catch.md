@@ -205,14 +205,16 @@ pending list with it.
 
 ## Best figures and what stays unmet
 
-catch_all: met at every corner with attempt 8's cell and the reset of the rearm attempt record
-(MP5 20/0.16 um), in the whole circuit with the extracted core (`make test`, clean-clone run of
-2026-12-23: 15.6 / 24.0 ns at fs_cold, 0 / 7.4 ns at ss_cold, 0 / 6.9 ns at tt, 0 / 6.4 ns at
-ff_hot, 0 / 6.1 ns at sf_hot). Every corner keeps code 0. At fs_cold the cell catches 1.5 V only
-on later peaks, with under 1 % of margin (doc/attempts/rearm.md).
+catch_all: met at every corner with the kept cell of the margin work (the compact drawing and MP3
+at 16 um) and the reset of the rearm attempt record (MP5 20/0.16 um), in the whole circuit with
+the extracted core (clean-clone CI run of the README, 2026-12-24: 15.5 / 7.4 ns at fs_cold, 0 /
+7.3 ns at ss_cold, 0 / 6.8 ns at tt, 0 / 6.4 ns at ff_hot, 0 / 6.1 ns at sf_hot). Every corner
+keeps code 0. At fs_cold the negative burst is now caught on its first peak; the positive one on
+a later peak. The fs_cold margin budget (1.455 V) is not met: best figure 1.472 / 1.468 V with
+every locked row kept (attempts 9 to 11 above); catch_margin stands in the pending list.
 
 catch_typ: the core alone catches from 1.358 V at tt (model bench, extracted core, code 0, same
-run; 1.331 V with MP5 at 12/0.15 um), against 1.0 V. The search keeps code 0 at tt because no code fails its hold window there: the
+run, and the same figure on attempt 8's cell; 1.331 V with MP5 at 12/0.15 um), against 1.0 V. The search keeps code 0 at tt because no code fails its hold window there: the
 cell's own edge at tt is set by subthreshold leakage and settles over milliseconds, far beyond
 the two codes of back-off (design review W2). Every attempt that made the bare cell catch lower
 at tt lost the armed state at ff_hot or the reset at ss_cold. The row stays unmet with this
