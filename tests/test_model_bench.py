@@ -1,4 +1,4 @@
-import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -7,9 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model_bench"
 TOP = (ROOT / "spice" / "tripwire.spice").read_text()
 
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "tools" / "model_bench.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+sys.path.insert(0, str(ROOT / "tools"))
+import model_bench as bench  # noqa: E402
 
 
 def test_state_nodes_known_netlist():
@@ -92,7 +91,7 @@ def test_run_cores_keys_results_and_raises_every_failure(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("threshold", [0.031, 0.3, 1.0, 1.358, 1.6094262768287413, 2.5, 39.9])
 def test_last_bracket_is_where_the_bisection_ends(threshold):
-    search_tool = bench.load("amp_search")
+    search_tool = bench.amp_search
     lo, hi = bench.BRACKET[0] / 10, bench.BRACKET[1] * 10
     trial = bench.ModelTrial
     run = lambda amp: trial(amp >= threshold)
@@ -140,7 +139,7 @@ def test_model_threshold_outside_the_bracket_fails(monkeypatch):
 
 
 def test_predicted_thresholds_trim_as_the_model_does():
-    fitter = bench.load("model_fit")
+    fitter = bench.model_fit
     assert bench.trim_step() == 0.008
     params = {"vth_pos_v": 1.6, "vth_neg_v": 1.7, "tau_pos_ns": 32.0, "tau_neg_ns": 2000.0, "k_vss": 0.94}
     keys = [(60e6, 1), (200e6, -1)]

@@ -1,5 +1,4 @@
 """Known-answer tests of tools/model_fit.py: the model's equations, its thresholds and the fit."""
-import importlib.util
 import json
 import math
 import re
@@ -15,14 +14,8 @@ CASES = ROOT / "tests" / "cases" / "model_fit"
 TOOL = ROOT / "tools" / "model_fit.py"
 
 
-def load_tool():
-    spec = importlib.util.spec_from_file_location("model_fit", TOOL)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-tool = load_tool()
+sys.path.insert(0, str(ROOT / "tools"))
+import model_fit as tool  # noqa: E402
 Params = tool.Params
 
 FREQUENCIES = (10e6, 40e6, 100e6, 300e6)

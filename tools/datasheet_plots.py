@@ -7,7 +7,6 @@ RECORD.json is the model bench's record (model.json in its run folder, kept in d
 kept code, the fitted parameters, the core's thresholds and the SV model's. The model's curve
 between the SV points comes from the same equations in tools/model_fit.py.
 """
-import importlib.util
 import json
 import sys
 from pathlib import Path
@@ -18,14 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-TOOLS = Path(__file__).resolve().parent
-
-
-def load_fit():
-    spec = importlib.util.spec_from_file_location("model_fit", TOOLS / "model_fit.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+import model_fit
 
 
 def read_record(path):
@@ -40,7 +32,7 @@ def main(argv):
     if len(argv) != 2:
         raise SystemExit(__doc__)
     record = read_record(argv[0])
-    fit = load_fit()
+    fit = model_fit
     params = fit.Params(*(record["params"][name] for name in fit.NAMES))
     grid = np.geomspace(10e6, 300e6, 60)
 

@@ -6,8 +6,6 @@ leaves) included, and exits non-zero when a simulation, a bisection, the fit or 
 """
 import argparse
 import csv
-import functools
-import importlib.util
 import json
 import math
 import os
@@ -22,6 +20,9 @@ from typing import NamedTuple
 
 import numpy as np
 from spicelib import RawRead
+
+import amp_search
+import model_fit
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOLS = ROOT / "tools"
@@ -52,14 +53,6 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 class BenchError(Exception):
     """A failure that stops the bench."""
-
-
-@functools.lru_cache(maxsize=None)
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"tw_{name}", TOOLS / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 STARTED = time.monotonic()
@@ -118,7 +111,7 @@ def ngspice(folder, deck_name, raw_name, timeout, op_fallback_ok=False):
     if result.returncode != 0:
         raise BenchError(f"{folder / deck_name}: ngspice exit code {result.returncode}: " + tail(text))
     bad = [line.strip() for line in text.splitlines()
-           if load("amp_search").ERROR_LINE.search(line) or COSIM_FAULT.search(line) or (OP_FALLBACK.search(line) and not op_fallback_ok)]
+           if amp_search.ERROR_LINE.search(line) or COSIM_FAULT.search(line) or (OP_FALLBACK.search(line) and not op_fallback_ok)]
     if bad:
         raise BenchError(f"{folder / deck_name}: ngspice printed: " + "; ".join(bad[:4]))
     return result.stdout
@@ -126,7 +119,7 @@ def ngspice(folder, deck_name, raw_name, timeout, op_fallback_ok=False):
 
 def tail(text, lines=4):
     """The last lines of a log on one line."""
-    return " / ".join(load("amp_search").tail(text, lines).splitlines())
+    return " / ".join(amp_search.tail(text, lines).splitlines())
 
 
 # the analog top's state
@@ -207,10 +200,9 @@ def views_of(netlist_text):
 
 def read_vectors(path, names):
     """The transient plot's vectors of an ngspice raw file as numpy arrays, checked by amp_search.py's reader."""
-    search_tool = load("amp_search")
     try:
-        return search_tool.read_raw(path, names)
-    except search_tool.BisectError as err:
+        return amp_search.read_raw(path, names)
+    except amp_search.BisectError as err:
         raise BenchError(str(err))
 
 
@@ -397,7 +389,6 @@ def model_threshold(binary, f_hz, pol, predicted=None):
     midpoint of its path lies outside that bracket. Should either end disagree, the whole bisection
     runs. Returns (threshold, runs, whether the prediction held).
     """
-    search_tool = load("amp_search")
     runs = []
     def run(amp):
         runs.append(amp)
@@ -409,10 +400,10 @@ def model_threshold(binary, f_hz, pol, predicted=None):
         ends = {low: run(low), high: run(high)}
         held = not ends[low].tripped and ends[high].tripped
         if held:
-            found = search_tool.bisect(run, search_tool.trips, low, high, MODEL_RESOLUTION, ends)
+            found = amp_search.bisect(run, amp_search.trips, low, high, MODEL_RESOLUTION, ends)
     if not held:
         known = {lo: run(lo), hi: run(hi)}
-        found = search_tool.bisect(run, search_tool.trips, lo, hi, MODEL_RESOLUTION, known)
+        found = amp_search.bisect(run, amp_search.trips, lo, hi, MODEL_RESOLUTION, known)
     if found.relation != "=":
         raise BenchError(f"SV model at {f_hz / 1e6:g} MHz, pol {pol:+d}: threshold outside [{lo:g}, {hi:g}] V")
     return found.value, len(runs), held
@@ -576,7 +567,7 @@ def bench(args):
     print(f"core_60mhz_v = {max(core[(60e6, pol)] for pol in POLARITIES):.4g}")
 
     log("fit")
-    fitter = load("model_fit")
+    fitter = model_fit
     points_file = work / "points.csv"
     write_points(points_file, {key: value for key, value in core.items() if key[0] in FIT_F})
     try:
