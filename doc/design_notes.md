@@ -286,8 +286,15 @@ On the kept cell of the fs_cold margin work (the compact drawing and MP3 at 16 u
 ring at 1.5 V was rerun at half steps at fs_cold and tt on a copy (`signoff sim
 signoff/tripwire.toml ring --corner fs_cold,tt --at amp=1.5 --at pol=1,-1 --samples 0`, extracted
 core): 15.463 / 7.427 ns at fs_cold and 0 / 6.822 ns at tt, against 15.464 / 7.427 and 0 / 6.822 ns
-at the committed steps (clean-clone CI run of the README). The other benches were not rerun at
-half steps on this cell.
+at the committed steps (clean-clone CI run of the README). quiet, rearm and overdrive were rerun
+at half steps at tt and fs_cold on a copy (`signoff sim signoff/tripwire.toml quiet rearm
+overdrive --corner tt,fs_cold --samples 0`, extracted core) against the clean-clone CI run of the
+final commit at the committed steps: the same verdicts (no trips, settle 62.4 cycles, control
+burst caught, event_ok 1; rearm 0 ns, no drop, armed, resets of 1.32 ms; overdrive no re-trip,
+not stranded, armed, done held, resets of 1.37 ms at tt and 1.32 ms at fs_cold); standby 0.9429 /
+0.3844 nA at half steps against 0.9421 / 0.3901 nA; the rearm's first high reading 0.591 / 0.406 us
+against 0.590 / 0.406 us; overdrive's 53.2 / 59.7 us at tt and 8.52 / 9.74 us at fs_cold against
+52.6 / 59.6 and 8.12 / 9.26 us.
 
 ## Breakpoints of a zero-width pulse
 
