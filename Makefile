@@ -80,6 +80,13 @@ mismatch-catch: logic layout
 	-signoff sim signoff/catch_mc.toml ring --corner fs_cold --at amp=1.5 --samples 10 --out build/signoff/mismatch_catch
 	cat build/signoff/mismatch_catch/spec/table.md
 
+# the same after rearms of a tripped cell: ten recatch runs, not in CI
+.PHONY: mismatch-recatch
+mismatch-recatch: logic layout
+	rm -rf build/signoff/mismatch_recatch
+	-signoff sim signoff/catch_mc.toml recatch --corner fs_cold --at amp=1.5 --samples 10 --out build/signoff/mismatch_recatch
+	cat build/signoff/mismatch_recatch/spec/table.md
+
 # datasheet record: the model bench at typical with more frequencies for the curve
 DATASHEET_MHZ = 15 30 50 80 150 250
 .PHONY: datasheet-record plots
