@@ -6,7 +6,8 @@ specification (R1 to R9). A second list of cases from a later reading of the pla
 through with the first circuits (S1 to S6). After the first circuit landed, its netlists, decks
 and CI logs were reviewed together with a study of the published cell on this kit (C1 to C12),
 and the revised plan was read twice more (V1 to V5, W1 to W5). Runs of the landed design beyond
-its rows and a reading of the third revision gave X1 to X9 and Y1 to Y5. Each row gives the failing case,
+its rows and a reading of the third revision gave X1 to X9 and Y1 to Y5, and a rearm after a trip
+gave Z1. Each row gives the failing case,
 its severity, the fix and what covers it today. Where no test or run covers a row yet, the row
 says so.
 
@@ -331,3 +332,10 @@ says so.
      - The overdrive rows run both polarities in one run per corner; the 2 V and 2.5 V cases and
        the ten fs_cold samples are make targets; the cost per run is cut as in X7.
      - The CI log's wall times (README).
+   * - Z1
+     - At fs_cold a 1.5 V burst at the verdict of a rearm after a trip is missed: MN5 holds D
+       low through the 128-cycle hold.
+     - high
+     - None kept after three recorded attempts on MN5; a pull on C in the reset unit is
+       proposed for review.
+     - recatch at every corner, in the pending list; the recatch attempt record.

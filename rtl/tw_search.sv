@@ -19,11 +19,11 @@ module tw_search (
   // two edges in a row, or after 512 cycles.
   localparam logic [8:0] CLEAR_LAST = 9'd3;
   localparam logic [8:0] REARM_LAST = 9'd511;
-  // After a 3 V burst C recovers about 20 cycles after the reset starts at fs, -40 C, so a
-  // cell tripped at the rearm has its reset held 32 cycles from the edge at which the flag
-  // first read high. A longer reset leaves D low and costs the catch at fs, -40 C for tens of
-  // milliseconds after it, so an armed cell gets no hold; the cap still ends any reset.
-  localparam logic [8:0] REARM_HOLD = 9'd32;   // cycles, a rearm of a tripped cell
+  // After a large burst the p side settles 60 to 64 cycles after B clears at fs, -40 C, so
+  // the hold is twice that. A long reset on an armed cell costs sensitivity there, so only a
+  // cell tripped at the rearm has its reset held, from the edge at which the flag first read
+  // high; the cap still ends it.
+  localparam logic [8:0] REARM_HOLD = 9'd128;  // cycles, a rearm of a tripped cell
   localparam logic [8:0] RETRY_HOLD = 9'd256;  // cycles, a rearm issued while armed is 0
   // the flag sampled at the edge that raises det_rst reaches held at the second edge of a
   // reset, samples taken with det_rst high from the third

@@ -36,7 +36,9 @@ after the flag first reads high. A burst beyond the catch rows strands C about 1
 B above VDD; the reset restores the n side at once, but C recovers through MP3 only, in 0.5 to
 0.6 ms at tt and fs_cold, and a release before that trips the cell again. An armed cell keeps the
 four-cycle rearm, since a long reset leaves D low and costs the catch at fs_cold for a while after
-it. A rearm issued while armed is 0 holds 256 cycles after the flag reads high. At ss_cold a burst
+it. The hold after a trip costs the same: MN5 keeps pulling D down through it, and at fs_cold a
+1.5 V burst of positive polarity at the verdict of such a rearm is missed, while D recovers only
+over tens of milliseconds (the recatch row, not met). A rearm issued while armed is 0 holds 256 cycles after the flag reads high. At ss_cold a burst
 of 2 V or more is not cleared by any rearm (armed reads 0): MN4, with B pumped above VDD on its
 gate, holds A under MN2's threshold. rst_n counts only after it has read low at two clock edges
 and rearm only after it has read high at two, so a burst that crosses one sample of either changes
@@ -99,13 +101,16 @@ amplitude is the first peak on VDD.
 The table summarises `signoff run signoff/tripwire.toml` run in the work tree on 2026-12-24
 (signoff 1.6c) on the cell with the compact drawing and MP3 at 16 um (the design of the commit
 that sets MN4 back to 0.6 um), with the core extracted from its layout and the other blocks as
-schematic transistors; the clean-clone CI run of the README repeats it. A row marked not met
-stands in signoff/pending with its reason.
+schematic transistors; the clean-clone CI run of the README repeats it. The recatch row comes
+from `signoff sim signoff/tripwire.toml recatch --at amp=1.5` on the same design (work tree,
+2026-12-24), which the same clean-clone run repeats. A row marked not met stands in
+signoff/pending with its reason.
 
 | row | limit | result | where | from | status |
 |---|---|---|---|---|---|
 | catch_typ: 1.0 V caught within 20 ns, tt | 20 ns | no trip at 1.0 V, either polarity (delay over 395.9 ns, the end of the window) | tt | extracted core | not met, out of reach |
-| catch_all: 1.5 V caught within 30 ns, every corner | 30 ns | 15.5 ns (+) and 7.4 ns (-) at fs_cold; 0 and 6.8 ns at tt; 0 and 7.3 ns at ss_cold; 0 and 6.4 ns at ff_hot; 0 and 6.1 ns at sf_hot | every corner | extracted core | met |
+| catch_all: 1.5 V caught within 30 ns, every corner, 1 ms after the search | 30 ns | 15.5 ns (+) and 7.4 ns (-) at fs_cold; 0 and 6.8 ns at tt; 0 and 7.3 ns at ss_cold; 0 and 6.4 ns at ff_hot; 0 and 6.1 ns at sf_hot | every corner | extracted core | met |
+| recatch (own): 1.5 V caught within 30 ns after a trip and each rearm, at the rearm's verdict and 1 ms after its release, both polarities | 30 ns | no trip on the positive burst at a verdict at fs_cold (over 390.9 ns, D at 0.373 V); 15.1 ns at tt, 7.4 ns at ss_cold, 14.8 ns at ff_hot, 6.4 ns at sf_hot | every corner | extracted core | not met, pending |
 | catch_margin (own): 1.455 V caught within 30 ns at fs_cold | 30 ns | no trip in either polarity (over 395.9 ns) | fs_cold | extracted core | not met, pending |
 | no_trip_ring: 250 mV, both polarities | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ramp: 10 us ramp, 1.62 to 1.98 V | 0 trips | 0 | every corner | extracted core | met |
@@ -114,7 +119,7 @@ stands in signoff/pending with its reason.
 | rearm: flag high within 50 ns of release | 50 ns | 0 ns; the rearm's reset after the 1.5 V trip lasted 1.32 ms at tt, ff_hot, sf_hot and fs_cold and 3.42 ms at ss_cold (flag high 2.10 ms into it) | every corner | extracted core | met |
 | rearm_hold: no drop after a rearm | 0 | 0 | every corner | extracted core | met |
 | powerup: flag over VDD after the search | 0.9 | 1 | every corner | extracted core | met |
-| standby: 1.8 V, 27 C | 100 nA | 0.94 nA | tt | extracted core | met |
+| standby: 1.8 V, 27 C | 100 nA | 0.94 nA, 1 ms after a rearm (not settled) | tt | extracted core | met |
 | standby_hot (stretch) | 2 uA | 5.7 uA | ff_hot | extracted core | not met, stretch |
 | model_agree: 20, 60, 200 MHz | 15 % | 8.2 % | tt | model against extracted core | met |
 | logic_bench: failures | 0 | 0 | | Icarus | met |
@@ -204,8 +209,10 @@ is not fitted in CI, because tt keeps code 0.
 Standby is the supply current of the analog blocks with the search finished and its clock
 stopped, averaged over a 100 us window that starts 1 ms after the last rearm applies the kept code (quiet bench, gmin 1e-15, same
 run as the results): 0.94 nA at tt (limit 100 nA; 0.62 to 1.41 nA over the 10 mismatch samples).
-It is set by the levels of A and D, which bias MP4 and MN1 with their legs below threshold; MP5
-at 0.16 um keeps A up (1.51 V at tt), where at 0.15 um its leakage into RST pulled A down to
+This is the current 1 ms after the rearm. It rises as A and D settle after a reset, and the
+settled current is higher. It is set by the levels of A and D, which bias MP4 and MN1 with their
+legs below threshold; MP5 at 0.16 um keeps A up (1.51 V at tt 1 ms after the rearm, not
+settled), where at 0.15 um its leakage into RST pulled A down to
 1.29 V and standby was 67.6 nA (the clean-clone run with MP5 at 12/0.15 um). At the hot corners leakage takes over: 5.7 uA at ff_hot (the
 stretch limit is 2 uA) and 0.79 uA at sf_hot; at the cold corners it is under 0.4 nA.
 
@@ -224,11 +231,5 @@ unit and the Schmitt trigger are not drawn.
 | catch_typ | the core alone catches 1.358 V at tt with the core extracted (model bench); no trip at 1.0 V | tt keeps code 0, since no code fails its hold window there, and every bare cell that caught lower lost the armed state at ff_hot or the reset at ss_cold (the catch_typ attempt records) |
 | overdrive_stranded, overdrive_armed | at ss_cold no rearm clears the cell after 2 V or more of either polarity; a reset that clears B (MN4 at L = 2 um) still leaves C at -0.02 V and the cell trips again at release | MN4, with B pumped above VDD on its gate, holds A under MN2's threshold against the diode-connected MP5 at -40 C (the rearm record) |
 | catch_margin and the fs_cold margin budget | the core alone catches from 1.472 / 1.468 V at fs_cold (budget 1.455 V); the ring bench misses 1.455 V | the sizes that reach the budget (MN4 0.4 um, MN3 4 um: 1.446 V) leave a trip held at ss_cold unrearmed within 5.12 ms (the catch attempt record, attempts 9 to 11) |
+| recatch | missed at fs_cold: the positive 1.5 V burst at the verdict of a rearm after a trip (over 390.9 ns); met at the other four corners; 24.2 ns at fs_cold with MN5 as 48 minimum-width fingers and a 32-cycle hold, a design not kept because it lost the 1.5 V catch after the search in three of ten mismatch samples | the 128-cycle hold that C needs after a trip lets MN5 pull D down, and at -40 C D recovers over tens of milliseconds (the recatch attempt record) |
 | standby_hot (stretch) | 5.7 uA at ff_hot | subthreshold leakage of the cell at 125 C |
-
-After the recovery from a burst of 2 V or more the rearm's reset has held the cell 1.3 ms, and at
-fs_cold a reset that long leaves the cell less sensitive for a while after it: a 650 us reset moved
-the fs_cold threshold 1 ms later to 1.514 / 1.499 V on the code-map core deck (scratch run of the
-rearm record, extracted core, on the cell before the compact drawing); the 1.28 ms hold was not
-measured. An armed cell is rearmed in four
-cycles, so the catch after an ordinary rearm is unchanged.

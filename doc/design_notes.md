@@ -583,9 +583,26 @@ holds A at 0.28 V and the flag never rises. The recovery attempts of the rearm r
 runs. Fix: a rearm of a cell that was tripped when the rearm came holds its reset 128 cycles after
 the flag first reads high, twice the least hold that recovered fs_cold; an armed cell keeps the
 four-cycle rearm, since a 650 us reset moved the fs_cold catch 1 ms later to 1.514 / 1.499 V on the
-code-map core deck. That cost stands after the recovery from a large burst at fs_cold, until D
-and A have crept back; it was not measured with the 1.28 ms hold. The logic takes the trip from
+code-map core deck. The hold follows every trip, a 1.5 V one too, and its cost at fs_cold is the
+next note. The logic takes the trip from
 the flag read with its window open one cycle before det_rst rises. ss_cold stays unmended.
+
+## A long rearm leaves D low at fs_cold
+
+The recatch bench (a 1.5 V trip, then four bursts, each after the processor's rearm of the trip
+before it) misses the positive 1.5 V burst at the verdict of a rearm at fs_cold: a 390.9 ns lower
+bound, 66 us after a 1.32 ms reset, with D at 0.373 V against 0.47 V after the search's
+four-cycle resets (`signoff sim signoff/tripwire.toml recatch --at amp=1.5`, extracted core).
+Through the 128-cycle hold MN5 keeps pulling D down in weak inversion, about 60 mV a decade of
+time at -40 C, and after the release only leakage lifts D again, over tens of milliseconds. The
+hold cannot simply go: after the trip C is still low when a four-cycle reset ends, and the cell
+trips again at release. Three attempts on MN5 (the recatch attempt record) found no size that
+meets the row and keeps the rest. Minimum-width fingers of MN5 pull a tripped D hard while their
+narrow-width threshold cuts the subthreshold tail, which let C recover within 0.2 ms and the hold
+shrink to 32 cycles, and 48 of them met the row in every nominal run; but in mismatch their
+lowest-threshold fingers lead, D sat 30 to 70 mV under the nominal run's in every sample, and
+the 1.5 V catch after the search at fs_cold failed in three of ten samples that the 3 um device
+catches. Fix: none kept; the row stands in the pending list.
 
 Proposed for review, not built: a reset device on B, an NMOS from B to VSS with RST on its gate,
 sized like MN5 (3/0.15 um). At ss_cold after 3 V it would discharge B whatever A is, so MN4
@@ -594,7 +611,10 @@ which at ss_cold took longer than the 5.12 ms cap even once B was cleared (MN4 a
 -0.19 V at the cap), so a second device from VDD to C, a PMOS with RSTB on its gate, belongs to the
 same proposal. Both load cell nodes that set the fs_cold catch (B and C carry 29 to 36 fF of
 wiring today) and add leakage paths to standby; the measured case they must meet is the overdrive
-bench at ss_cold, both polarities, with the 1.5 V catch at fs_cold and standby kept.
+bench at ss_cold, both polarities, with the 1.5 V catch at fs_cold and standby kept. The
+PMOS on C would also let a rearm after a trip end once B has cleared, a few cycles at fs_cold,
+instead of holding 128 cycles for MP3, and so could remove the cost of the hold to the catch after a
+rearm (recatch).
 
 ## Overdrive at 2 V and 2.5 V
 

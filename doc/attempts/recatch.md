@@ -1,17 +1,20 @@
 # Attempts on the catch after a rearm (recatch)
 
-The recatch row trips the cell with 1.5 V, lets the processor rearm it, and then asks for a
-1.5 V catch within 30 ns at the rearm's verdict and, after a second trip and rearm, 1 ms after
-the release, at every corner (bench/recatch.sp). With the reset unit of MP5 20/0.16 um and MN5
-3/0.15 um, and a rearm of a tripped cell held 128 cycles after the flag first read high, the
-bench at fs_cold did not catch the first burst of positive polarity (a 390.9 ns lower bound),
-66 us after the release, with A at 1.78 V and D at 0.374 V (`signoff sim signoff/tripwire.toml
-recatch --corner fs_cold --at amp=1.5 --at pol=1`, extracted core).
+The recatch row trips the cell with 1.5 V of positive polarity and then asks for four 1.5 V
+catches within 30 ns, each after the processor's rearm of the trip before it: negative and
+positive at the rearm's verdict, positive and negative 1 ms after its release, at every corner
+(bench/recatch.sp). With the reset unit of MP5 20/0.16 um and MN5 3/0.15 um, and a rearm of a
+tripped cell held 128 cycles after the flag first reads high, the bench meets the row at tt,
+ss_cold, ff_hot and sf_hot (worst 15.1 ns, tt) and misses it at fs_cold: the positive burst at
+the verdict is not caught (a 390.9 ns lower bound), 66 us after a 1.32 ms reset, with A at
+1.78 V and D at 0.373 V (`signoff sim signoff/tripwire.toml recatch --at amp=1.5`, extracted
+core, work tree). The negative bursts there are caught on their third peak (24.4 ns).
 
 Through a long reset MN5 keeps pulling D down in weak inversion, about 60 mV for each decade of
 time at -40 C, and after the release only leakage brings D back, over tens of milliseconds at
 fs_cold. The hold itself is needed: after a trip at fs_cold C recovers only through MP3, whose
-gate is D, and a four-cycle rearm released the cell with C still low, so it tripped again.
+gate is D, and a 40 us reset after the trip released the cell with C still low (-0.23 V), so it
+tripped again (core deck below).
 
 Two kinds of run appear below. The core deck is a scratch copy of the code map's core deck
 (not committed): the analog top at fs_cold, code 0, the extracted core, RST from a buf_16, a
@@ -61,19 +64,40 @@ bench's trip (1.51 ms with the 3 um device). The gate of the fingers loads D tow
 costs coupling to VDD: on the core deck the figure after a 40 us reset was 1.473 V with 48
 fingers, 1.480 V with 64 and 1.503 V with 96.
 
-## Attempt 3 (kept): 48 fingers and a 32-cycle hold
+## Attempt 3: 48 fingers and a 32-cycle hold
 
 With C up within about 200 us of the rearm at every corner but ss_cold, the hold after the flag
-first reads high goes from 128 to 32 cycles (the release 360 us after the rearm at tt and fs_cold
+first reads high went from 128 to 32 cycles (the release 360 us after the rearm at tt and fs_cold
 after 3 V, 1.8 times the time C needs). On the core deck 48 fingers gave 1.488 V after the trip
-and a 350 us reset (D 0.482 V). In the whole circuit: the recatch bench at fs_cold caught both
-bursts in both polarities (15.54 and 15.56 ns for +, 7.48 and 7.48 ns for -, D 0.471 and
-0.474 V); the rearm bench at ss_cold read the flag high 2.15 ms into the reset and released at
-2.51 ms, armed; the overdrive bench re-armed the cell after 3 V of either polarity at tt and
-fs_cold (resets of 360 us, no re-trip); the quiet bench at ff_hot and sf_hot counted no trip and
-caught the control burst. 32 fingers with a 48-cycle hold passed the same runs (recatch 15.48 /
-7.45 ns), but at ss_cold C rose only 2.78 ms after the rearm, after B, and the release came
-0.5 ms later; it was not kept.
+and a 350 us reset (D 0.482 V), and the code map's core deck at fs_cold, code 0, 1 ms after the
+search's reset, 1.462 / 1.462 V (1.472 / 1.468 V with the 3 um device). `make test` in the work
+tree on this design met every row that holds on the kept design and recatch at every corner
+(worst 24.2 ns at fs_cold, a negative burst caught on its third peak; on the two-burst version of
+the bench); the rearm at ss_cold after the 10 ms trip read the flag high 1.96 ms into a 2.31 ms
+reset, and every rearm elsewhere lasted 0.36 ms. The four-burst bench at fs_cold and ss_cold
+caught every burst (worst 24.2 and 7.4 ns).
 
-The figures of the whole sign-off run on this design are in the README; the margin left at
-fs_cold after a rearm is about 1 % (1.488 V on the core deck), as after the search.
+Not kept, because the fingers' gain does not survive mismatch. A finger of 0.42/0.15 um has a
+large threshold spread, and the subthreshold pull of 48 of them is led by the fingers of lowest
+threshold, so in every mismatch sample D sits well below the nominal run's. `make
+mismatch-catch` (ten fixed-seed samples at fs_cold, the ring bench after the search) gave D at
+the burst of 0.454 to 0.493 V against 0.523 V nominal, and samples 2, 3 and 8 missed 1.5 V of
+positive polarity (395.9 ns lower bounds), where the kept design caught all ten samples in both
+polarities. `make mismatch-recatch` on the same design missed the positive burst at a verdict in
+8 of the 10 samples (D 0.41 to 0.44 V at it, against 0.470 V nominal); the nominal run caught
+every burst. 32 fingers with a 48-cycle hold passed the same nominal runs as 48 fingers (recatch
+15.48 / 7.45 ns at fs_cold on the two-burst bench) and was not run in mismatch; at ss_cold its C
+rose only 2.78 ms after the rearm, after B.
+
+## What stays unmet
+
+No sizing of MN5 alone meets the row. C's recovery after a trip needs MN5 to pull D well down
+against MP1 while C is low, and the same device keeps pulling D down once C is up; a wider or
+longer hold costs D at fs_cold, a shorter one leaves C low after 3 V at fs_cold and tt, and
+minimum-width fingers, the only shape that separates the two regions, lose that separation in
+mismatch and load D with their gate. The kept design is the one before these attempts (MN5
+3/0.15 um, a 128-cycle hold); the recatch row stands in the pending list with its figures. A
+lever outside MN5's sizes is needed: a pull on C that the reset unit does not have today (a PMOS
+from VDD to C gated by RSTB, the device the design notes already propose for the overdrive at
+ss_cold), which would let the hold after a trip shrink to the few cycles that B needs, changes
+the reset unit's technique and wants the architecture's review before it is built.
