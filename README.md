@@ -66,17 +66,19 @@ rst_n rises, and no failure 62, the worst case.
 ## Results
 
 The table is spec/table.md of a clean-clone run of .ci/run (signoff 1.6c) on 2026-12-24, on
-commit b13e9d9: the core with its leg units drawn as runs on a shared diffusion and MP3 at 16 um,
-the whole-circuit benches at reltol 1e-3 and the shortened model bench. It ended SIGNOFF OPEN with
-exit 0 in 1,486 s (24.8 minutes; CI aims at 30): pytest 50 s,
-signoff/tw_core.toml 17 s and signoff/tripwire.toml 1,394 s (1,018 s for the rows,
-375 s for the faults). The wall time of each bench is printed at the end of the CI log. The
-core is simulated extracted from its layout, and the reset unit, the Schmitt trigger and the kit
+commit ef855aa: the core with its leg units drawn as runs on a shared diffusion and MP3 at 16 um,
+the reset unit with MN5 at 3/0.15 um, and the recatch bench. It ended SIGNOFF OPEN with exit 0 in
+1,661 s (27.7 minutes; CI aims at 30): pytest 48 s, signoff/tw_core.toml 15 s and
+signoff/tripwire.toml 1,594 s (1,199 s for the rows, 394 s for the faults). The wall time of
+each bench is printed at the end of the CI log; recatch took 2,002 s of its runs' time over five
+runs, 465 s the longest. The core is
+simulated extracted from its layout, and the reset unit, the Schmitt trigger and the kit
 cells as schematic transistors, with the search logic in Icarus through ngspice's d_cosim.
-signoff words the status of every row with a transistor block in it as "on the schematic"; the
+The standby cell of the table adds when its figure was taken, which the table itself does not
+say. signoff words the status of every row with a transistor block in it as "on the schematic"; the
 model bench's rows (model_agree, core_catch_60) ran with the core extracted too. The logic rows
-come from Icarus and the OpenROAD flow. catch_typ and catch_margin read missed with a figure: the
-ring bench prints a miss as the time from the first peak to the end of its window, a lower bound
+come from Icarus and the OpenROAD flow. catch_typ, catch_margin and recatch read missed with a
+figure: the ring and recatch benches print a miss as the time from the first peak to the end of its window, a lower bound
 on the delay. The same run gave `signoff run signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS and the
 core row on the extracted core, 2,415 um2, both planted faults caught), and the two planted faults
 of signoff/tripwire.toml were caught.
@@ -94,7 +96,7 @@ of signoff/tripwire.toml were caught.
 | After reset release the flag is high within 50 ns | at most 50 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | After re-arming, the flag holds high through the hold run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | A power-up ramp comes up re-armed: flag over VDD after the search | at least 0.9 | 1 |  | sf_hot | 1 | 1 | met on the schematic |
-| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 0.94212 | nA | tt | 0.94212 | 0.94212 | met on the schematic |
+| Standby current of the analog blocks, search finished and clock stopped, 1.8 V, 27 C | at most 100 | 0.94212, 1 ms after a rearm (not settled) | nA | tt | 0.94212 | 0.94212 | met on the schematic |
 | Stretch: standby current at 125 C, fast corner | at most 2000 | 5723.5 | nA | ff_hot | 5723.5 | 5723.5 | missed on the schematic (stretch) |
 | Model against transistors at typical, with the code the search found: minimum detected amplitude at 20, 60 and 200 MHz, worst error | at most 15 | 8.15 | % | tt | 8.15 | 8.15 | met on the schematic |
 | Search logic: failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -111,13 +113,14 @@ of signoff/tripwire.toml were caught.
 | The cell kept quiet still catches a 1.5 V control burst in 10 fixed-seed mismatch samples | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | The processor's flag, a kit gate on the watched rails: high before a 1.5 V burst and low after its catch, every corner | at least 1 | 1 |  | tt amp=1.5 pol=1 | 1 | 1 | met on the schematic |
 | The processor's flag stays high through the 250 mV bursts and the ramp and falls after the control burst, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| After a 1.5 V trip and each rearm by the processor, 1.5 V peak ringing caught at the rearm's verdict and 1 ms after its release, each in both polarities, flag low within 30 ns of the first peak, every corner (calibrated, extracted core) | at most 30 | 390.9 | ns | fs_cold amp=1.5 | 6.4259 | 390.9 | missed on the schematic |
 | After a 3 V burst of either polarity the rearmed cell neither trips again at release nor drops in its hold | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | After a 3 V burst of either polarity the rearm's reset clears the cell: the flag reads high during it | at most 0 | 2 |  | ss_cold | 0 | 2 | missed on the schematic |
 | After a 3 V burst of either polarity and its rearm the logic reads the cell armed | at least 1 | 0 |  | ss_cold | 0 | 1 | missed on the schematic |
 | A 3 V burst of either polarity leaves done high, and event_n low after it | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
 Catch delays from the same run, in ns (first peak to the flag's last fall; 0 where the flag was
-already low at the first peak). Every corner kept code 0.
+already low at the first peak), 1 ms after the search. Every corner kept code 0.
 
 | corner | 1.0 V + | 1.0 V - | 1.455 V + | 1.455 V - | 1.5 V + | 1.5 V - |
 |---|---|---|---|---|---|---|
@@ -126,6 +129,15 @@ already low at the first peak). Every corner kept code 0.
 | ff_hot | | | | | 0 | 6.4 |
 | sf_hot | | | | | 0 | 6.1 |
 | fs_cold | | | no trip (over 395.9) | no trip (over 395.9) | 15.5 | 7.4 |
+
+The catch after a rearm (recatch: a 1.5 V trip, then four 1.5 V bursts, each after the
+processor's rearm of the trip before it, negative and positive at the rearm's verdict, positive
+and negative 1 ms after its release) is met at tt (worst 15.1 ns), ss_cold (7.4), ff_hot (14.8)
+and sf_hot (6.4) and missed at fs_cold: the positive burst at the first verdict, 66 us after a
+1.32 ms reset, leaves the flag high (a 390.9 ns lower bound), with D at 0.373 V. The rearm of a
+tripped cell is held 128 cycles after the flag first reads high so that C recovers, and MN5 pulls
+D down through that hold; the recatch attempt record gives three attempts on MN5, none kept. So
+the 1.5 V catch is met at every corner after the search, but not at fs_cold after a rearm.
 
 The fs_cold margin budget (a threshold of at most 1.455 V there, code 0, 1 ms after a reset) is
 not met: the core alone catches from 1.472 / 1.468 V (extracted, the catch attempt record), and
@@ -136,7 +148,8 @@ sample and polarity, at most 24.3 ns after the first peak.
 Recovery in the same run. After the rearm bench's 1.5 V trip, held 10 ms, the rearm's reset
 lasted 1.32 ms at tt, ff_hot, sf_hot and fs_cold, where the flag read high within 1 us, and
 3.42 ms at ss_cold, where it read high 2.10 ms into the reset; the logic read armed 1 at every
-corner. After 3 V of either polarity (overdrive bench) the cell was re-armed at tt (resets of
+corner. Standby (quiet bench) is 0.94 nA at tt 1 ms after the last rearm, which is not the settled
+current: it rises as A and D settle after a reset. After 3 V of either polarity (overdrive bench) the cell was re-armed at tt (resets of
 1.37 ms), fs_cold, ff_hot and sf_hot (1.32 to 1.33 ms), with no re-trip and done held; at ss_cold
 neither reset cleared the cell in its 5.12 ms and armed read 0, which stands in signoff/pending.
 The model bench at tt (extracted core, code 0) fitted vth_pos 1.58 V, vth_neg 1.72 V, tau_pos

@@ -616,6 +616,25 @@ PMOS on C would also let a rearm after a trip end once B has cleared, a few cycl
 instead of holding 128 cycles for MP3, and so could remove the cost of the hold to the catch after a
 rearm (recatch).
 
+## Events placed during the run
+
+A rearm of a tripped cell lasts from 1.3 ms to over 3 ms by corner, so the recatch bench cannot
+place its bursts before the run: it pauses with `stop when` at each rearm's release and verdict,
+writes the next burst, its fine steps and the next rearm into sources with `alter`, and resumes.
+Four traps were met, the first two on a small test deck. A pulse source altered in a pause kept
+only part of its 0.25 ns breakpoints (steps of up to 0.51 ns through a burst, against 0.13 ns
+with the same pulse written before the run), so the fine steps are piecewise-linear sources with
+a point every 0.25 ns (steps of at most 0.26 ns on the same deck). An altered source sets its next breakpoint only once the run
+passes the one it set before, so each written source first carries a point at every clock edge.
+`stop when` reads only saved vectors, so the two levels it watches are saved. And a vector made
+with `let` under the name of a node hides that node from later lines: a vector named armed made
+the recovery include read armed 0 at every rearm, so the bench's vectors carry other names.
+The bench was run once at half its steps (breakpoints every 0.125 ns through every burst, a
+250 ns maximum step, on a copy, `signoff sim signoff/tripwire.toml recatch --corner tt,fs_cold
+--at amp=1.5`, extracted core): the four delays read 6.833, 14.996, 15.108 and 6.876 ns at tt
+against 6.835, 14.995, 15.106 and 6.876 ns at the committed steps, and at fs_cold 24.452 ns,
+the same miss, 15.470 and 24.421 ns against 24.447 ns, the miss, 15.470 and 24.418 ns.
+
 ## Overdrive at 2 V and 2.5 V
 
 `make overdrive` runs the overdrive bench at 2 V and 2.5 V, each run a burst upwards and then one
