@@ -6,7 +6,7 @@ recatch: a trip, then four bursts, each after the processor's rearm of the trip 
 * A 1.5 V trip of positive polarity, then four bursts of amplitude amp, each caught and rearmed
 * 200 us later: negative and positive at the verdict of the rearm before them, positive and
 * negative 1 ms after that rearm's release. Every burst but the third follows a trip of the
-* other polarity. A rearm of a tripped cell lasts from 0.35 ms to over 2 ms, by corner, so the
+* other polarity. A rearm of a tripped cell lasts from 1.3 ms to over 3 ms, by corner, so the
 * events are placed while the run goes, in pauses at each rearm's release and verdict. A burst
 * at a verdict comes 1 us after the falling clock edge that follows it, a burst 1 ms after a
 * release 1 ms and 6 us after it, also 1 us after a falling edge. Each rearm rises midway
@@ -46,10 +46,10 @@ vrearm3 rearm3 rearm4 pwl(0 0 1 0)
 vrearm4 rearm4 0 pwl(0 0 1 0)
 
 * fine steps through each burst
-* The trip's come from a pulse, as in the other benches. The later ones are written during the
-* run as piecewise-linear sources with a point every 0.25 ns. A source altered in a paused run
-* sets its next breakpoint only once the run passes the breakpoint it set before, so each of
-* them first carries a point at every clock edge.
+* The trip's fine steps come from a pulse, as in the other benches. The later ones are written
+* during the run as piecewise-linear sources with a point every 0.25 ns. A source altered in a
+* paused run sets its next breakpoint only once the run passes the breakpoint it set before, so
+* each of them first carries a point at every clock edge.
 vfine0 fine0 0 pulse(0 1 {tb0-5n} 0.25n 0.25n 0.25n 1n 400)
 vfine1 fine1 0 pwl(0 0 1 0)
 vfine2 fine2 0 pwl(0 0 1 0)
