@@ -115,6 +115,11 @@ let shape = 0 * vector(6)
 let shape[2] = f_burst
 let shape[4] = theta
 let fine = 0 * vector(3202)
+let m = 0
+while m lt 1600
+  let fine[2 * m + 3] = ((m - 4 * floor(m / 4)) eq 1) + ((m - 4 * floor(m / 4)) eq 2)
+  let m = m + 1
+end
 let pulse = 0 * vector(10)
 let pulse[5] = vdd_level
 let pulse[7] = vdd_level
@@ -155,7 +160,6 @@ while k lt bursts
   let m = 0
   while m lt 1600
     let fine[2 * m + 2] = tb - 5e-9 + m * 0.25e-9
-    let fine[2 * m + 3] = ((m - 4 * floor(m / 4)) eq 1) + ((m - 4 * floor(m / 4)) eq 2)
     let m = m + 1
   end
   alter @vfine{$&j}[pwl] = fine
