@@ -333,8 +333,8 @@ says so.
        the ten fs_cold samples are make targets; the cost per run is cut as in X7.
      - The CI log's wall times (README).
    * - Z1
-     - At fs_cold a 1.5 V burst at the verdict of a rearm after a trip is missed: MN5 holds D
-       low through the 128-cycle hold.
+     - At fs_cold a positive 1.5 V burst after a rearm of a tripped cell is missed at the verdict
+       and still 1 ms after the release: MN5 holds D low through the 128-cycle hold.
      - high
      - None kept after three recorded attempts on MN5; a pull on C in the reset unit is
        proposed for review.

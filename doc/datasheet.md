@@ -37,8 +37,9 @@ B above VDD; the reset restores the n side at once, but C recovers through MP3 o
 0.6 ms at tt and fs_cold, and a release before that trips the cell again. An armed cell keeps the
 four-cycle rearm, since a long reset leaves D low and costs the catch at fs_cold for a while after
 it. The hold after a trip costs the same: MN5 keeps pulling D down through it, and at fs_cold a
-1.5 V burst of positive polarity at the verdict of such a rearm is missed, while D recovers only
-over tens of milliseconds (the recatch row, not met). A rearm issued while armed is 0 holds 256 cycles after the flag reads high. At ss_cold a burst
+1.5 V burst of positive polarity is missed from the verdict of such a rearm until D has
+recovered, over tens of milliseconds (the recatch row, not met). A rearm issued while armed is 0
+holds 256 cycles after the flag reads high. At ss_cold a burst
 of 2 V or more is not cleared by any rearm (armed reads 0): MN4, with B pumped above VDD on its
 gate, holds A under MN2's threshold. rst_n counts only after it has read low at two clock edges
 and rearm only after it has read high at two, so a burst that crosses one sample of either changes
@@ -110,7 +111,7 @@ signoff/pending with its reason.
 |---|---|---|---|---|---|
 | catch_typ: 1.0 V caught within 20 ns, tt | 20 ns | no trip at 1.0 V, either polarity (delay over 395.9 ns, the end of the window) | tt | extracted core | not met, out of reach |
 | catch_all: 1.5 V caught within 30 ns, every corner, 1 ms after the search | 30 ns | 15.5 ns (+) and 7.4 ns (-) at fs_cold; 0 and 6.8 ns at tt; 0 and 7.3 ns at ss_cold; 0 and 6.4 ns at ff_hot; 0 and 6.1 ns at sf_hot | every corner | extracted core | met |
-| recatch (own): 1.5 V caught within 30 ns after a trip and each rearm, at the rearm's verdict and 1 ms after its release, both polarities | 30 ns | no trip on the positive burst at a verdict at fs_cold (over 390.9 ns, D at 0.373 V); 15.1 ns at tt, 7.4 ns at ss_cold, 14.8 ns at ff_hot, 6.4 ns at sf_hot | every corner | extracted core | not met, pending |
+| recatch (own): 1.5 V caught within 30 ns after a trip and each rearm, at the rearm's verdict and 1 ms after its release, both polarities | 30 ns | missed at fs_cold for a positive burst after a rearm of a tripped cell, at the verdict (over 390.9 ns, D at 0.373 V) and still 1 ms after the release; 15.1 ns at tt, 7.4 ns at ss_cold, 14.8 ns at ff_hot, 6.4 ns at sf_hot | every corner | extracted core | not met, pending |
 | catch_margin (own): 1.455 V caught within 30 ns at fs_cold | 30 ns | no trip in either polarity (over 395.9 ns) | fs_cold | extracted core | not met, pending |
 | no_trip_ring: 250 mV, both polarities | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ramp: 10 us ramp, 1.62 to 1.98 V | 0 trips | 0 | every corner | extracted core | met |
@@ -231,5 +232,5 @@ unit and the Schmitt trigger are not drawn.
 | catch_typ | the core alone catches 1.358 V at tt with the core extracted (model bench); no trip at 1.0 V | tt keeps code 0, since no code fails its hold window there, and every bare cell that caught lower lost the armed state at ff_hot or the reset at ss_cold (the catch_typ attempt records) |
 | overdrive_stranded, overdrive_armed | at ss_cold no rearm clears the cell after 2 V or more of either polarity; a reset that clears B (MN4 at L = 2 um) still leaves C at -0.02 V and the cell trips again at release | MN4, with B pumped above VDD on its gate, holds A under MN2's threshold against the diode-connected MP5 at -40 C (the rearm record) |
 | catch_margin and the fs_cold margin budget | the core alone catches from 1.472 / 1.468 V at fs_cold (budget 1.455 V); the ring bench misses 1.455 V | the sizes that reach the budget (MN4 0.4 um, MN3 4 um: 1.446 V) leave a trip held at ss_cold unrearmed within 5.12 ms (the catch attempt record, attempts 9 to 11) |
-| recatch | missed at fs_cold: the positive 1.5 V burst at the verdict of a rearm after a trip (over 390.9 ns); met at the other four corners; 24.2 ns at fs_cold with MN5 as 48 minimum-width fingers and a 32-cycle hold, a design not kept because it lost the 1.5 V catch after the search in three of ten mismatch samples | the 128-cycle hold that C needs after a trip lets MN5 pull D down, and at -40 C D recovers over tens of milliseconds (the recatch attempt record) |
+| recatch | at fs_cold the positive 1.5 V burst after a rearm of a tripped cell is missed at the verdict and still 1 ms after the release (over 390.9 ns at the verdict); met at the other four corners; 24.2 ns at fs_cold with MN5 as 48 minimum-width fingers and a 32-cycle hold, a design not kept because it lost the 1.5 V catch after the search in three of ten mismatch samples | the 128-cycle hold that C needs after a trip lets MN5 pull D down, and at -40 C D recovers over tens of milliseconds (the recatch attempt record) |
 | standby_hot (stretch) | 5.7 uA at ff_hot | subthreshold leakage of the cell at 125 C |

@@ -633,7 +633,9 @@ The bench was run once at half its steps (breakpoints every 0.125 ns through eve
 250 ns maximum step, on a copy, `signoff sim signoff/tripwire.toml recatch --corner tt,fs_cold
 --at amp=1.5`, extracted core): the four delays read 6.833, 14.996, 15.108 and 6.876 ns at tt
 against 6.835, 14.995, 15.106 and 6.876 ns at the committed steps, and at fs_cold 24.452 ns,
-the same miss, 15.470 and 24.421 ns against 24.447 ns, the miss, 15.470 and 24.418 ns.
+the same miss, 15.470 and 24.421 ns against 24.447 ns, the miss, 15.470 and 24.418 ns. The
+bench's third burst at fs_cold follows the missed second one and a four-cycle rearm of an armed
+cell, so it is no catch after a trip's rearm.
 
 ## Overdrive at 2 V and 2.5 V
 
