@@ -3,15 +3,16 @@ recatch: a trip, then four bursts, each after the processor's rearm of the trip 
 .include $ROOT/bench/tw_search_logic.inc
 
 * schedule on the 100 kHz clock; the search and its armed samples are over by 0.8 ms
-* A 1.5 V trip of positive polarity, then four bursts of amplitude amp, each caught and rearmed
-* 200 us later: negative and positive at the verdict of the rearm before them, positive and
-* negative 1 ms after that rearm's release. Every burst but the third follows a trip of the
-* other polarity. A rearm of a tripped cell lasts from 1.3 ms to over 3 ms, by corner, so the
-* events are placed while the run goes, in pauses at each rearm's release and verdict. A burst
-* at a verdict comes 1 us after the falling clock edge that follows it, a burst 1 ms after a
-* release 1 ms and 6 us after it, also 1 us after a falling edge. Each rearm rises midway
-* between two rising edges, as the processor's does. The clock runs from the first rearm to
-* the end, and every burst meets it low.
+* A 1.5 V trip of positive polarity, rearmed at rr1, then four bursts of amplitude amp, the
+* first three each followed 200 us later by a rearm: negative and positive at the verdict of the
+* rearm before them, positive and negative 1 ms after that rearm's release. Where every burst
+* trips, every burst but the third follows a trip of the other polarity; a burst after a missed
+* one follows a rearm of an armed cell. A rearm of a tripped cell lasts from 1.3 ms to over 3 ms,
+* by corner, so the events are placed while the run goes, in pauses at each rearm's release and
+* verdict. A burst at a verdict comes 1 us after the falling clock edge that follows it, a burst
+* 1 ms after a release 1 ms and 6 us after it, also 1 us after a falling edge. Each rearm rises
+* midway between two rising edges, as the processor's does. The clock runs from the first
+* rearm to the end, and every burst meets it low.
 .param amp=1.5
 .param f=60e6 th=1e7 tb0=850u rr1=1.05m grid={rr1-15u} rc=512
 .param tmax={rr1+4*(rc+30)*10u+1.5m}
@@ -311,7 +312,8 @@ let armed_before = vecmin(win_clean)
 echo "tripped_all = $&tripped_all"
 echo "armed_before = $&armed_before"
 
-* only a rearm of a tripped cell is judged, and only on a cell armed before each burst
+* judged only when the first rearm met a tripped cell, and only on a cell armed before each
+* burst; every burst counts, a burst after a missed one too
 if tripped[0] eq 0
   echo "no trip held before the first rearm: delay_ns is not judged"
 else
