@@ -338,4 +338,6 @@ says so.
      - high
      - None kept after three recorded attempts on MN5; a pull on C in the reset unit is
        proposed for review.
-     - recatch at every corner, in the pending list; the recatch attempt record.
+     - recatch at every corner, in the pending list, covers the verdict; no bench covers the
+       burst 1 ms after a trip's rearm at fs_cold, only the recatch attempt record's core deck
+       (1.509 V).

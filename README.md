@@ -135,12 +135,13 @@ processor's rearm of the trip before it, negative and positive at the rearm's ve
 and negative 1 ms after its release) is met at tt (worst 15.1 ns), ss_cold (7.4), ff_hot (14.8)
 and sf_hot (6.4) and missed at fs_cold: the positive burst at the first verdict, 66 us after a
 1.32 ms reset, leaves the flag high (a 390.9 ns lower bound), with D at 0.373 V. A positive
-burst 1 ms after such a release is missed too. The bench's third burst at fs_cold follows the
-missed second one and a four-cycle rearm of an armed cell, so it is no catch after a trip's
-rearm. The rearm of a tripped cell is held 128 cycles after the flag first reads high so that C
-recovers, and MN5 pulls D down through that hold; the recatch attempt record gives three
-attempts on MN5, none kept. So the 1.5 V catch is met at every corner after the search, but not
-at fs_cold after a rearm.
+burst 1 ms after such a release is missed too (the analog top then catches from 1.509 V, D at
+0.393 V, extracted core: the recatch attempt record's core deck). The bench's third burst at
+fs_cold follows the missed second one and a four-cycle rearm of an armed cell, so it is no catch
+after a trip's rearm. The rearm of a tripped cell is held 128 cycles after the flag first reads
+high so that C recovers, and MN5 pulls D down through that hold; the recatch attempt record
+gives three attempts on MN5, none kept. So the 1.5 V catch is met at every corner after the
+search, but not at fs_cold after a rearm.
 
 The fs_cold margin budget (a threshold of at most 1.455 V there, code 0, 1 ms after a reset) is
 not met: the core alone catches from 1.472 / 1.468 V (extracted, the catch attempt record), and

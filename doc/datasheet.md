@@ -111,7 +111,7 @@ signoff/pending with its reason.
 |---|---|---|---|---|---|
 | catch_typ: 1.0 V caught within 20 ns, tt | 20 ns | no trip at 1.0 V, either polarity (delay over 395.9 ns, the end of the window) | tt | extracted core | not met, out of reach |
 | catch_all: 1.5 V caught within 30 ns, every corner, 1 ms after the search | 30 ns | 15.5 ns (+) and 7.4 ns (-) at fs_cold; 0 and 6.8 ns at tt; 0 and 7.3 ns at ss_cold; 0 and 6.4 ns at ff_hot; 0 and 6.1 ns at sf_hot | every corner | extracted core | met |
-| recatch (own): 1.5 V caught within 30 ns after a trip and each rearm, at the rearm's verdict and 1 ms after its release, both polarities | 30 ns | missed at fs_cold for a positive burst after a rearm of a tripped cell, at the verdict (over 390.9 ns, D at 0.373 V) and still 1 ms after the release; 15.1 ns at tt, 7.4 ns at ss_cold, 14.8 ns at ff_hot, 6.4 ns at sf_hot | every corner | extracted core | not met, pending |
+| recatch (own): 1.5 V caught within 30 ns after a trip and each rearm, at the rearm's verdict and 1 ms after its release, both polarities | 30 ns | missed at fs_cold for a positive burst after a rearm of a tripped cell, at the verdict (over 390.9 ns, D at 0.373 V) and still 1 ms after the release (the analog top then catches from 1.509 V, D at 0.393 V: the recatch attempt record's core deck); 15.1 ns at tt, 7.4 ns at ss_cold, 14.8 ns at ff_hot, 6.4 ns at sf_hot | every corner | extracted core | not met, pending |
 | catch_margin (own): 1.455 V caught within 30 ns at fs_cold | 30 ns | no trip in either polarity (over 395.9 ns) | fs_cold | extracted core | not met, pending |
 | no_trip_ring: 250 mV, both polarities | 0 trips | 0 | every corner | extracted core | met |
 | no_trip_ramp: 10 us ramp, 1.62 to 1.98 V | 0 trips | 0 | every corner | extracted core | met |
