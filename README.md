@@ -66,22 +66,22 @@ rst_n rises, and no failure 62, the worst case.
 ## Results
 
 The table is spec/table.md of a clean-clone run of .ci/run (signoff 1.6c) on 2026-12-24, on
-commit ef855aa: the core with its leg units drawn as runs on a shared diffusion and MP3 at 16 um,
-the reset unit with MN5 at 3/0.15 um, and the recatch bench. It ended SIGNOFF OPEN with exit 0 in
-1,661 s (27.7 minutes; CI aims at 30): pytest 48 s, signoff/tw_core.toml 15 s and
-signoff/tripwire.toml 1,594 s (1,199 s for the rows, 394 s for the faults). The wall time of
-each bench is printed at the end of the CI log; recatch took 2,002 s of its runs' time over five
-runs, 465 s the longest. The core is
-simulated extracted from its layout, and the reset unit, the Schmitt trigger and the kit
-cells as schematic transistors, with the search logic in Icarus through ngspice's d_cosim.
-The standby cell of the table adds when its figure was taken, which the table itself does not
-say. signoff words the status of every row with a transistor block in it as "on the schematic"; the
-model bench's rows (model_agree, core_catch_60) ran with the core extracted too. The logic rows
-come from Icarus and the OpenROAD flow. catch_typ, catch_margin and recatch read missed with a
-figure: the ring and recatch benches print a miss as the time from the first peak to the end of its window, a lower bound
-on the delay. The same run gave `signoff run signoff/tw_core.toml` SIGNOFF PASS (DRC, LVS and the
-core row on the extracted core, 2,415 um2, both planted faults caught), and the two planted faults
-of signoff/tripwire.toml were caught.
+commit 481dc45: the core with its leg units drawn as runs on a shared diffusion and MP3 at 16
+um, the reset unit with MN5 at 3/0.15 um, and the recatch bench. It ended SIGNOFF OPEN with exit
+0 in 1,715 s (28.6 minutes; CI aims at 30), the whole run's wall time that .ci/run prints last:
+pytest 49 s, signoff/tw_core.toml 16 s and signoff/tripwire.toml 1,645 s (1,284 s for the rows,
+360 s for the faults). The wall time of each bench is printed at the end of the CI log; recatch
+took 2,382 s of its runs' time over five runs, 541 s the longest. The core is simulated
+extracted from its layout, and the reset unit, the Schmitt trigger and the kit cells as
+schematic transistors, with the search logic in Icarus through ngspice's d_cosim. The standby
+cell of the table adds when its figure was taken, which the table itself does not say. signoff
+words the status of every row with a transistor block in it as "on the schematic"; the model
+bench's rows (model_agree, core_catch_60) ran with the core extracted too. The logic rows come
+from Icarus and the OpenROAD flow. catch_typ, catch_margin and recatch read missed with a
+figure: the ring and recatch benches print a miss as the time from the first peak to the end of
+its window, a lower bound on the delay. The same run gave `signoff run signoff/tw_core.toml`
+SIGNOFF PASS (DRC, LVS and the core row on the extracted core, 2,415 um2, both planted faults
+caught), and the two planted faults of signoff/tripwire.toml were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
